@@ -1,0 +1,2 @@
+class CheckError(Exception):
+    """A check that cannot reach a figure from its input."""

@@ -26,6 +26,7 @@ LAYERS = {
     "npc": (95, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
+    "text": (83, 44),      # device labels that the layout checks read; no tool extracts it
     "boundary": (235, 4),
 }
 
