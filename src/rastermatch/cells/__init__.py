@@ -2,7 +2,7 @@
 
 import importlib
 
-CELLS = ["pair", "ring"]
+CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p"]
 
 
 def build(name):

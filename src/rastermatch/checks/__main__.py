@@ -17,6 +17,7 @@ def format_nm(value):
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python -m rastermatch.checks",
+        usage="%(prog)s [--cell CELL] [--centroid FIGURE GDS [GDS ...]] [--rings FIGURE GDS [GDS ...]]",
         description="Centroid and guard-ring rules of rastermatch layouts, printed as 'name = value' figures.",
     )
     parser.add_argument("--centroid", nargs="+", action="append", default=[], metavar=("FIGURE", "GDS"),
@@ -32,10 +33,10 @@ def parse(argv):
         parser.error("give at least one --centroid or --rings")
     seen = set()
     for kind, name, *paths in requests:
-        if not paths:
-            parser.error(f"--{kind} {name}: no GDS file given after the figure name")
         if not FIGURE_NAME.fullmatch(name) or name.lower().endswith(".gds"):
             parser.error(f"--{kind}: {name!r} is not a figure name (the name comes before the GDS files)")
+        if not paths:
+            parser.error(f"--{kind} {name}: no GDS file given after the figure name")
         if name in seen:
             parser.error(f"figure {name} given twice")
         seen.add(name)

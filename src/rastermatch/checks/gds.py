@@ -8,7 +8,7 @@ from rastermatch.layout.rules import LAYERS
 
 from . import CheckError
 
-LAYER = dict(LAYERS, text=(83, 44))
+LAYER = LAYERS
 DEVICE_TEXT = re.compile(r"([A-Za-z][A-Za-z0-9_]*)/([A-Za-z][A-Za-z0-9_]*)")
 DUMMY = "dummy"
 BUCKET = 10_000  # side of a gate lookup bucket, database units

@@ -80,6 +80,7 @@ def mos_row(canvas, device, w, l, sides, x0=0.0, y0=0.0):
         row.strips.append(canvas.rect("met1", strip))
 
     # gates and their contacts
+    npc = {}
     for i, side in enumerate(sides):
         left = x0 + END + i * pitch
         if side == "top":
@@ -97,9 +98,13 @@ def mos_row(canvas, device, w, l, sides, x0=0.0, y0=0.0):
         if not contacts:
             raise LayoutError(f"l={l} um holds no gate contact")
         cut_span = Box(contacts[0].left, contacts[0].bottom, contacts[-1].right, contacts[0].top)
-        canvas.rect("npc", cut_span.grown(rule("licon.15")))
+        npc[side] = npc[side].union(cut_span) if side in npc else cut_span
         li = cut_span.grown(rule("li.5"), 0)
         centre = (li.left + li.right) / 2
         li = Box(min(li.left, centre - LI_PAD / 2), li.bottom, max(li.right, centre + LI_PAD / 2), li.top)
         row.pads.append(canvas.rect("li", li))
+
+    # one npc band a side, because separate ones would sit closer than npc.2
+    for span in npc.values():
+        canvas.rect("npc", span.grown(rule("licon.15")))
     return row

@@ -1,0 +1,42 @@
+PYTHON_BASE ?= python3
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+# the package runs from src/ by PYTHONPATH, never installed, so that a copy of the
+# project (as sign-off makes for a fault) runs its own sources
+PYTHON := PYTHONPATH=src $(VENV)/bin/python
+HDL21_PYTHON := $(HDL21_VENV)/bin/python
+CELLS := pair ring cmp_pair_n cmp_pair_p
+NETLISTS := pair ring cmp_pair_n cmp_pair_p
+
+.PHONY: all layouts netlists test signoff venvs clean
+
+all: netlists layouts
+
+venvs: $(VENV)/.installed $(HDL21_VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(HDL21_VENV)/.installed: requirements-hdl21.txt
+	$(PYTHON_BASE) -m venv $(HDL21_VENV)
+	$(HDL21_PYTHON) -m pip install -q --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+# LAYOUTS
+layouts: $(VENV)/.installed
+	$(PYTHON) -m rastermatch.cells --out build/gds $(CELLS)
+
+# SCHEMATIC NETLISTS
+netlists: $(HDL21_VENV)/.installed
+	PYTHONPATH=src $(HDL21_PYTHON) -m rastermatch.circuits --out build/spice $(NETLISTS)
+
+test: all
+	RASTERMATCH_HDL21_PYTHON=$(HDL21_PYTHON) $(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build
