@@ -4,6 +4,7 @@ import sys
 
 from . import CheckError
 from .centroid import worst_offset
+from .netlist import match_netlist
 from .rings import open_rings
 
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*")
@@ -17,7 +18,7 @@ def format_nm(value):
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="python -m rastermatch.checks",
-        usage="%(prog)s [--cell CELL] [--centroid FIGURE GDS [GDS ...]] [--rings FIGURE GDS [GDS ...]]",
+        usage="%(prog)s [--cell CELL] [--netlist SPICE] [--centroid FIGURE GDS [GDS ...]] [--rings FIGURE GDS [GDS ...]]",
         description="Centroid and guard-ring rules of rastermatch layouts, printed as 'name = value' figures.",
     )
     parser.add_argument("--centroid", nargs="+", action="append", default=[], metavar=("FIGURE", "GDS"),
@@ -25,6 +26,8 @@ def parse(argv):
     parser.add_argument("--rings", nargs="+", action="append", default=[], metavar=("FIGURE", "GDS"),
                         help="number of groups in the GDS files without a closed, tied guard ring")
     parser.add_argument("--cell", help="cell to judge in every file (default: the single top cell)")
+    parser.add_argument("--netlist", help="extracted netlist; every judged cell that it holds must have "
+                                          "as many gates as it has transistors")
     arguments = parser.parse_args(argv)
 
     requests = [("centroid", *entry) for entry in arguments.centroid]
@@ -40,14 +43,16 @@ def parse(argv):
         if name in seen:
             parser.error(f"figure {name} given twice")
         seen.add(name)
-    return requests, arguments.cell
+    return requests, arguments.cell, arguments.netlist
 
 
 def main(argv=None):
-    requests, cell_name = parse(argv)
+    requests, cell_name, netlist = parse(argv)
 
     # every figure is worked out before any is printed, so a failure prints none
     try:
+        if netlist is not None:
+            match_netlist(sorted({path for _, _, *paths in requests for path in paths}), netlist, cell_name)
         figures = []
         for kind, name, *paths in requests:
             if kind == "centroid":

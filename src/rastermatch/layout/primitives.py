@@ -68,8 +68,9 @@ def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
 
     The sources are common. Drains and source run on met2 tracks above the row,
     gate B on a met1 bus below it and gate A on an li bus under that. Every
-    terminal ends on a labelled metal pin; the dummies are tied to the body
-    and reach the cell's left and right edges on met1 for a guard ring to take.
+    terminal ends on a labelled metal pin, the body on the left dummy's plate.
+    The dummies are tied to the body and reach the cell's left and right
+    edges on met1 for a guard ring to take.
     """
     check_kit(kit)
     check_mos(device, w, l, fingers, kit)
@@ -122,6 +123,8 @@ def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
         plate = Box(dummy.diffusion.left, min(s.bottom for s in dummy.strips), dummy.diffusion.right, tie.top)
         canvas.rect("met1", plate)
         ties.append(Box(plate.left, tie.bottom, plate.right, tie.top))
+        if side == "left":
+            canvas.label("met1", tie, body)
 
     # SOURCE AND DRAIN TRACKS
     top = row.diffusion.top
