@@ -37,6 +37,7 @@ test: all
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/logamp.toml
 
 clean:
 	rm -rf build
