@@ -104,4 +104,5 @@ class Canvas:
         self.extent = shifted if self.extent is None else self.extent.union(shifted)
 
     def area_um2(self):
-        return round(self.extent.width * self.extent.height, 4)
+        # six places, because corners on the 5 nm grid give areas in steps of 25e-6 um2
+        return round(self.extent.width * self.extent.height, 6)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .bins import LayoutError, check_bin, check_kit
@@ -21,7 +22,7 @@ def check_mos(device, w, l, fingers=1, kit="sky130"):
     if device not in DEVICES:
         raise LayoutError(f"device={device!r}: unknown device, the library draws {', '.join(DEVICES)}")
     for name, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise LayoutError(f"{name}={value!r}: a size must be a positive number of um")
         if not on_grid(value):
             raise LayoutError(f"{name}={value} um is off the 5 nm manufacturing grid")
@@ -57,6 +58,9 @@ def mos_row(canvas, device, w, l, sides, x0=0.0, y0=0.0):
     Every diffusion gets a licon column, an li strip, mcons and a met1 strip.
     """
     check_mos(device, w, l, len(sides))
+    for side in sides:
+        if side not in ("top", "bottom"):
+            raise LayoutError(f"gate side {side!r}: must be 'top' or 'bottom'")
     row = Row(device, w, l)
     pitch = l + SD_GAP
 
@@ -86,11 +90,9 @@ def mos_row(canvas, device, w, l, sides, x0=0.0, y0=0.0):
         if side == "top":
             pad = Box(left, y0 + w + GATE_CONTACT_GAP - rule("licon.8a"), left + l, y0 + w + POLY_PAD)
             poly = Box(left, y0 - rule("poly.8"), left + l, pad.top)
-        elif side == "bottom":
+        else:
             pad = Box(left, y0 - POLY_PAD, left + l, y0 - GATE_CONTACT_GAP + rule("licon.8a"))
             poly = Box(left, pad.bottom, left + l, y0 + w + rule("poly.8"))
-        else:
-            raise LayoutError(f"gate side {side!r}: must be 'top' or 'bottom'")
         canvas.rect("poly", poly)
         row.gates.append(Box(left, y0, left + l, y0 + w))
         band = Box(left + rule("licon.8"), pad.bottom + rule("licon.8a"), left + l - rule("licon.8"), pad.top - rule("licon.8a"))

@@ -46,6 +46,13 @@ def _finish(canvas, devices, polarity, ties=()):
     return Primitive(canvas.cell, devices, canvas.area_um2(), drawn, list(ties), polarity)
 
 
+def _check_nets(nets, terminals):
+    missing = [terminal for terminal in terminals if not isinstance(nets.get(terminal), str) or not nets[terminal]]
+    if missing:
+        raise LayoutError(f"nets: no net name for {', '.join(missing)}")
+    return nets
+
+
 def _via_stack(canvas, x, y):
     """A via centred at (x, y) with met1 and met2 landings."""
     half = rule("via.1a") / 2
@@ -77,7 +84,7 @@ def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
     if fingers % 2:
         raise LayoutError(f"fingers={fingers}: an ABBA pair needs an even number of fingers per device")
     a, b = devices
-    nets = nets or {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}
+    nets = _check_nets(nets or {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}, ("da", "db", "ga", "gb", "s"))
     group = group or name
     polarity = DEVICES[device]["polarity"]
     body = BODY[polarity]
@@ -171,7 +178,7 @@ def single_device(layout, name, device, w, l, nets=None, label=None, kit=KIT):
     """One finger with its source, drain and gate on labelled met1 pins."""
     check_kit(kit)
     check_mos(device, w, l, 1, kit)
-    nets = nets or {"d": "d", "g": "g", "s": "s"}
+    nets = _check_nets(nets or {"d": "d", "g": "g", "s": "s"}, ("d", "g", "s"))
     polarity = DEVICES[device]["polarity"]
     canvas = Canvas(layout, name)
     row = mos_row(canvas, device, w, l, ["bottom"])
