@@ -54,7 +54,7 @@ def _check_nets(nets, terminals):
 
 
 def _via_stack(canvas, x, y):
-    """A via centred at (x, y) with met1 and met2 landings."""
+    """A via centred at (x, y); the caller draws its met1 and met2 landings."""
     half = rule("via.1a") / 2
     canvas.rect("via", Box(x - half, y - half, x + half, y + half))
 

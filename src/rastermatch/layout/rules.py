@@ -26,7 +26,7 @@ LAYERS = {
     "npc": (95, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
-    "text": (83, 44),      # device labels that the layout checks read; no tool extracts it
+    "text": (83, 44),      # device labels that the layout checks read
     "boundary": (235, 4),
 }
 
