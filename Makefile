@@ -8,7 +8,7 @@ HDL21_PYTHON := $(HDL21_VENV)/bin/python
 CELLS := pair ring cmp_pair_n cmp_pair_p
 NETLISTS := pair ring cmp_pair_n cmp_pair_p
 
-.PHONY: all layouts netlists test signoff venvs clean
+.PHONY: all layouts netlists test signoff venvs devices clean
 
 all: netlists layouts
 
@@ -31,6 +31,10 @@ layouts: $(VENV)/.installed
 # SCHEMATIC NETLISTS
 netlists: $(HDL21_VENV)/.installed
 	PYTHONPATH=src $(HDL21_PYTHON) -m rastermatch.circuits --out build/spice $(NETLISTS)
+
+# DEVICE CHARACTERISATION, not part of the build because it takes minutes
+devices: $(VENV)/.installed
+	$(PYTHON) -m rastermatch.sizing.characterise --out design/devices.toml
 
 test: all
 	RASTERMATCH_HDL21_PYTHON=$(HDL21_PYTHON) $(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ Review findings and their coverage
 
 This table tracks the findings of the plan's reviews in 'Design review of the architecture' (sections Findings, Review of the revised core plan and Review of the centred stack), together with the two cases of a second review of the plan (section Second review). The numbers R1 to R21 follow that document. Each row gives the failing case in our own terms, the change to the plan, the test, bench, spec row or run that must cover it, and whether that cover exists in the repository.
 
-At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. Nothing else of the block exists yet. There are no thd, ac, cmrr, gain, ref, startup, drift or model benches, no device characterisation, and no core, regulator, ORA, expanders or reference. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows and faults of parts that do not exist are listed there as comments only.
+At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml) and the sympy derivations of the thesis equations exist. Nothing else of the block exists yet. There are no thd, ac, cmrr, gain, ref, startup, drift or model benches, and no core, regulator, ORA, expanders or reference. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows and faults of parts that do not exist are listed there as comments only.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - With the source lifted by 63 mV at tt, Ut dlnI/dVsb is 0.85 to 0.91 (nfet_01v8_lvt) and 0.61 to 0.74 (pfet_01v8_lvt) over -20 to 85 C instead of 1. The top code then gives about 16 dB for 21 dB and IA lies 6 to 19 % high.
      - kappa_s is characterised per device type, length and temperature. vgn and vgp are displaced separately from Vgain by resistor ratios (Vgain/kappa_sN and Vgain/kappa_sP). The PTAT core is sized for kappa_s near 1.
      - Device characterisation run of the issue "Sizing as code". Spec rows ut_slope, gain_error, gain_span and ia_error.
-     - No. The characterisation run of "Sizing as code" does not exist yet. Pending rows ``logamp:spec:ut_slope``, ``logamp:spec:gain_error``, ``logamp:spec:gain_span``, ``logamp:spec:ia_error``.
+     - Partly. The characterisation run (``python -m rastermatch.sizing.characterise``, design/devices.toml, doc/devices.md) gives kappa_s per device, length, corner, temperature and inversion level. The rows stay open as ``logamp:spec:ut_slope``, ``logamp:spec:gain_error``, ``logamp:spec:gain_span`` and ``logamp:spec:ia_error``.
    * - R2. Wrong sign of the Ion terms
      - high
      - As first written, Ion1 and Ion2 repeated Iop1 and Iop2, so Iop - Ion was zero and G = 0 for any input.
@@ -101,7 +101,7 @@ Findings
      - IA = Ut ln(P9/P8) / (kappa R2) with kappa 0.73 to 0.89 over four geometries at tt 27 C and 100 nA. IA lands 10 to 18 % high, failing ia_error (10 %), and the top code moves 2.0 to 3.5 dB.
      - IA of about 50 nA (R2 about 1.1 Mohm), M8 at 2 nA per square or less with L of 2 um or more. The pair's 900 to 3,600 um2 is in the area budget. kappa is characterised against inversion level and temperature.
      - Device characterisation run of the issue "Sizing as code" (kappa at three inversion levels), ref bench (ia_error) and gain bench (gain_error).
-     - No. The characterisation run of "Sizing as code" does not exist yet. Pending rows ``logamp:spec:ia_error`` and ``logamp:spec:gain_error``.
+     - Partly. The characterisation run (design/devices.toml, doc/devices.md) gives kappa_s at 1, 10 and 100 nA per square for L of 0.5 to 4 um. The ref and gain benches do not exist, so ``logamp:spec:ia_error`` and ``logamp:spec:gain_error`` stay open.
    * - R15. Common-mode gain from Iop + Ion is zero
      - high
      - Each term of Iop + Ion pairs two devices on one gate and one source, so the sum is zero with alike mirrors. N1 at half width converts common mode to a differential output (13.7 dB), which such a figure reads as infinite.
