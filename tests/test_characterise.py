@@ -111,7 +111,7 @@ def test_missing_table_fails(tmp_path):
     (["--corners", "tt", "xs"], "unknown corner 'xs'"),
     (["--kit", "nokit"], "unknown kit 'nokit'"),
     (["--corners", "fs"], "must include tt"),
-    (["--jobs", "7"], "jobs=7"),
+    (["--jobs", str(c.MAX_JOBS + 1)], f"jobs={c.MAX_JOBS + 1}"),
     (["--jobs", "0"], "jobs=0"),
 ])
 def test_bad_option_writes_nothing(tmp_path, capsys, arguments, message):
@@ -394,7 +394,7 @@ def real_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reference")
     (folder / "reference.spice").write_text(REFERENCE_DECK.read_text().replace("MODEL_LIBRARY", str(library)))
     shutil.copyfile(library.parent / "spinit", folder / ".spiceinit")
-    reference = subprocess.Popen(["taskset", "-c", "0-5", "ngspice", "-b", "reference.spice"], cwd=folder,
+    reference = subprocess.Popen(["ngspice", "-b", "reference.spice"], cwd=folder,
                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
     try:

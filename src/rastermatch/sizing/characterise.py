@@ -24,8 +24,7 @@ COMMAND = "python -m rastermatch.sizing.characterise"
 
 KIT = "sky130"
 NGSPICE = ("ngspice",)
-CORES = range(0, 6)  # cores 6 and 7 are kept free for timing runs
-MAX_JOBS = len(CORES)
+MAX_JOBS = max(1, len(os.sched_getaffinity(0)))
 RUN_TIMEOUT = 300  # s
 
 # DEVICES
@@ -175,7 +174,7 @@ def run_point(point, folder, library):
     deck_path = folder / f"{point.tag}.spice"
     deck_path.write_text(deck(point, library))
 
-    command = ["taskset", "-c", f"{CORES[0]}-{CORES[-1]}", *NGSPICE, "-b", deck_path.name]
+    command = [*NGSPICE, "-b", deck_path.name]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment,
@@ -414,7 +413,7 @@ def characterise(kit=KIT, corners=CORNERS, jobs=MAX_JOBS, runs=RUNS):
     chosen = points(corners)
     if not 1 <= jobs <= MAX_JOBS:
         raise CharacterisationError(f"jobs={jobs}; between 1 and {MAX_JOBS} ngspice runs may go at once")
-    for tool in ("taskset", NGSPICE[0]):
+    for tool in (NGSPICE[0],):
         if shutil.which(tool) is None:
             raise CharacterisationError(f"{tool} is not on PATH")
 
