@@ -1,8 +1,8 @@
-import os
 import re
 from functools import lru_cache
 from pathlib import Path
 
+from ..kit import model_library as kit_library
 from .rules import KIT
 
 NUMBER = r"([0-9.+\-eE]+)"
@@ -16,13 +16,7 @@ class LayoutError(ValueError):
 
 def model_library():
     """The kit's combined ngspice library, sky130.lib.spice."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set, so the sky130A model library cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise LayoutError(f"model library {path} is missing")
-    return path
+    return kit_library(LayoutError)
 
 
 def _fet_model_file(library):

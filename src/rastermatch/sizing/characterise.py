@@ -17,6 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import model_library as kit_library
+
 ROOT = Path(__file__).resolve().parents[3]
 BENCHES = ROOT / "benches" / "characterise"
 RUNS = ROOT / "build" / "characterise"
@@ -108,13 +110,7 @@ def drain_levels():
 def model_library(kit):
     if kit != KIT:
         raise CharacterisationError(f"unknown kit {kit!r}; the characterisation runs on the {KIT} kit only")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacterisationError("PDK_ROOT is not set, so the sky130A model library cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise CharacterisationError(f"model library {path} is missing")
-    return path
+    return kit_library(CharacterisationError)
 
 
 def points(corners):
