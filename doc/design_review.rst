@@ -3,7 +3,7 @@ Review findings and their coverage
 
 This table tracks the findings of the plan's reviews in 'Design review of the architecture' (sections Findings, Review of the revised core plan and Review of the centred stack), together with the two cases of a second review of the plan (section Second review). The numbers R1 to R21 follow that document. Each row gives the failing case in our own terms, the change to the plan, the test, bench, spec row or run that must cover it, and whether that cover exists in the repository.
 
-At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml) and the sympy derivations of the thesis equations exist. Nothing else of the block exists yet. There are no thd, ac, cmrr, gain, ref, startup, drift or model benches, and no core, regulator, ORA, expanders or reference. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows and faults of parts that do not exist are listed there as comments only.
+At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml), the sympy derivations of the thesis equations and the core with its replica and rail regulators on the schematic (doc/core_study.md) exist. Nothing else of the block exists yet. Sign-off has no thd, ac, cmrr, gain, ref, startup, drift or model bench yet (the core study's benches are its own), no ORA, expander mirrors or reference, and the core is not yet in logamp's sign-off. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows and faults of parts that do not exist are listed there as comments only.
 
 Findings
 --------
@@ -53,13 +53,13 @@ Findings
      - At Iq = 30 nA the shift must run from 0.33 V (ss -20 C) to 0.86 V (ff 85 C). A follower sized for 0.6 V carries 5 pA to 384 nA over those corners.
      - Scheme A (core rails regulated from a replica) is the design. Scheme B remains a fallback with a class-AB translinear or servoed-resistor shift. Iq must stay within a factor of 2 of Iq_ref at 15 corner-temperatures.
      - Scheme study of the sizing issue. Spec rows bandwidth and supply_current.
-     - No. Pending rows ``logamp:spec:bandwidth`` and ``logamp:spec:supply_current``.
+     - Partly. Scheme A is built on the schematic (doc/core_study.md, ``benches/core/run.py op``): I(N1)/Iq_ref lies within 0.975 to 1.195 at all 15 corner-temperatures with the real replica and regulators. The rows stay open as ``logamp:spec:bandwidth`` and ``logamp:spec:supply_current``.
    * - R7. PMOS off-current above Iq at code 0
      - high
      - pfet_01v8_lvt (W/L 4, L 0.5 um) leaks 100 nA at fs 85 C and 37 nA at ff 85 C at Vsg = 0. P1 then settles 18 to 58 times above Iq and the quiescent supply reaches about 10.5 uA.
      - PMOS sources stay at least 100 mV below the highest gate level of any code, or the devices are long enough for their off-current per square to stay under a third of Iq per square at fs and ff 85 C. Corners are identified by a DC sweep because the kit's fs makes the PMOS fast.
      - Scheme study at fs and ff 85 C, code 0. Spec row supply_current at fs and ff.
-     - No. Pending row ``logamp:spec:supply_current``.
+     - Partly. ``benches/core/run.py op`` measures P1 at Vsg = 0 on the regulated rail: 7.6 nA at fs 85 C and 2.0 nA at ff 85 C, against 65.7 and 20.2 nA with its source on vdd (doc/core_study.md). ``logamp:spec:supply_current`` stays open.
    * - R8. Mismatch share of THD exceeds the area
      - medium
      - A gain difference d between the half-wave paths gives HD2 near 0.21 d. Holding 0.3 % at the worst of 30 runs takes about 5,200 um2 per compressor N and P pair. With 2,000 um2 of core devices the worst run is near 1 %.
@@ -125,7 +125,7 @@ Findings
      - At sf -20 C the centred vsp is 1.049 V. An NMOS-input amplifier sensing vsp turned its pass device fully on, vsp settled 128 mV high and Iq ran at 8.4 times its target.
      - No amplifier senses vsp. The regulator compares nodes near mid-supply (a diode-connected P1 copy hung from vsp at Iq_ref against the matching replica node) and is rerun over 0.82 to 1.07 V with a real tail.
      - Iq table of the core issue with real regulators at 15 corner-temperatures.
-     - No. There is no core and no pending row.
+     - Yes, on the schematic. The regulators of benches/core/core.spice compare the P1 and N1 copies with the replica centre, and ``benches/core/run.py op`` and ``loop`` give vsp of 0.818 to 1.068 V, at least 132 mV across the pass device and 55 to 69 degrees of margin at all 15 corner-temperatures (doc/core_study.md). Not yet in logamp's sign-off.
    * - R19. No tail room for a PMOS-input ORA
      - high
      - With its gate at 0.6 V, 15 nA and L = 8 um, a PMOS input device needs 0.632 to 0.655 V of Vsg at sf -20 C, leaving -32 to -55 mV for a tail that needs about 87 mV.
@@ -137,7 +137,7 @@ Findings
      - In the state of R18, IA is right while Iq is 8.4 times its target. Full-scale supply rises by only 0.5 to 1 uA and THD largely cancels, so no binding row trips.
      - The thd and startup benches print vsp - vsn against the replica (stack_error_mv) and I(N1)/Iq_ref (iq_ratio), held by rows of the project's own configuration. The startup bench ramps the supply with the whole core at sf -20 C and fs 85 C.
      - Those figures and rows, once the core has real rails.
-     - No. The rows are not yet in signoff/logamp.toml. The benches stand in pending rows ``logamp:spec:thd`` and ``logamp:spec:startup``.
+     - Partly. ``benches/core/run.py thd`` and ``ramp`` print I(N1)/Iq_ref and vsp - vsn against the replica at all 15 corner-temperatures, after the operating point and after a 100 us supply ramp (doc/core_study.md). The project's own rows iq_ratio and stack_error are in signoff/logamp.toml and stand in pending until the core is in logamp.
    * - R21. Area budget without the MiM capacitors
      - low
      - About 2 pF for the two regulators and two ORAs takes about 990 um2 at 2 fF/um2. The budget then reaches about 9,500 um2 before rings and routing (target 8,000 um2, limit 15,000 um2).
