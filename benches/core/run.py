@@ -183,7 +183,13 @@ def read_scalars(path):
     for line in path.read_text().splitlines():
         match = SCALAR.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise BenchError(f"{path.name}: no finite number in {line.strip()!r}")
+            values[match.group(1).lower()] = value
         elif line.strip():
             raise BenchError(f"{path.name}: unparsed line {line.strip()!r}")
     if not values:
@@ -196,6 +202,8 @@ def read_columns(path, names):
     if not path.is_file():
         raise BenchError(f"ngspice output {path.name} is missing")
     lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} holds no rows")
     header = lines[0].split()
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
@@ -203,6 +211,8 @@ def read_columns(path, names):
         raise BenchError(f"{path.name}: {error}") from None
     if data.shape[1] != len(header) or len(header) != len(names) + 1:
         raise BenchError(f"{path.name}: {len(header)} columns where {len(names) + 1} were asked for")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds NaN or inf")
     columns = {"x": data[:, 0]}
     columns.update({name: data[:, k + 1] for k, name in enumerate(names)})
     return columns
@@ -472,7 +482,15 @@ def injections(tag, loops):
 def read_complex(path, count):
     if not path.is_file():
         raise BenchError(f"ngspice output {path.name} is missing")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    rows = path.read_text().splitlines()[1:]
+    if not any(row.strip() for row in rows):
+        raise BenchError(f"{path.name}: no rows")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: a value that is not a finite number")
     if data.shape[1] != 1 + 2 * count:
         raise BenchError(f"{path.name}: {data.shape[1]} columns where {1 + 2 * count} were expected")
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
@@ -490,10 +508,20 @@ def double_injection(frequency, voltage_run, current_run):
 
 
 def margins(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 2:
+        raise BenchError(f"{frequency.size} frequencies against {gain.size} loop gains")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise BenchError("the loop gain or its frequencies hold NaN or inf")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the frequencies do not rise from above 0")
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
         raise BenchError("the loop gain is below 1 at the lowest frequency")
+    if gain[0].real <= 0:
+        raise BenchError("the loop feeds back positively at the lowest frequency")
     below = np.nonzero(magnitude < 1)[0]
     if not len(below):
         raise BenchError("the loop gain never falls below 1")
@@ -502,7 +530,12 @@ def margins(frequency, gain):
     unity = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
     margin = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
     crossing = np.nonzero(phase <= -180)[0]
-    gain_margin = -20 * math.log10(magnitude[crossing[0]]) if len(crossing) else math.inf
+    gain_margin = math.inf
+    if len(crossing):
+        # interpolated like the unity crossing, because the first point past -180 overstates the margin
+        j = crossing[0]
+        share = (-180 - phase[j - 1]) / (phase[j] - phase[j - 1])
+        gain_margin = -20 * ((1 - share) * math.log10(magnitude[j - 1]) + share * math.log10(magnitude[j]))
     return {"dc_gain_db": 20 * math.log10(magnitude[0]), "unity_hz": unity, "phase_margin": margin,
             "gain_margin_db": gain_margin}
 

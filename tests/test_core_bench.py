@@ -1,0 +1,387 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "core_bench"
+
+spec = importlib.util.spec_from_file_location("core_bench_run", ROOT / "benches" / "core" / "run.py")
+run = importlib.util.module_from_spec(spec)
+sys.modules[spec.name] = run
+spec.loader.exec_module(run)
+
+BenchError = run.BenchError
+POINT = run.Point("op", "tt", 27)
+GRID = np.logspace(1, 9, 8 * 40 + 1)  # the loop bench's ac dec 40 10 1e9
+
+
+# LOOP GAINS
+
+def poles_response(frequency, dc_gain, poles_hz):
+    s = 2j * np.pi * frequency
+    denominator = np.ones_like(s)
+    for pole in poles_hz:
+        denominator = denominator * (1 + s / (2 * np.pi * pole))
+    return dc_gain / denominator
+
+
+def two_pole_unity(dc_gain, p1, p2):
+    """Unity-gain angular frequency and phase margin of A0 / ((1 + s/p1)(1 + s/p2))."""
+    # |T|^2 = 1 is a quadratic in u = w^2
+    a = 1 / (p1 * p2) ** 2
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - dc_gain ** 2
+    u = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    w = math.sqrt(u)
+    return w, 180 - math.degrees(math.atan(w / p1) + math.atan(w / p2))
+
+
+def three_pole_gain_margin(dc_gain, p1, p2, p3):
+    """Gain margin in dB of A0 / ((1 + s/p1)(1 + s/p2)(1 + s/p3)).
+
+    The denominator is real at w^2 = p1 p2 + p1 p3 + p2 p3, where its value is
+    1 - w^2 (p1 + p2 + p3) / (p1 p2 p3), a negative number, so the phase is -180 there.
+    """
+    w2 = p1 * p2 + p1 * p3 + p2 * p3
+    denominator = 1 - w2 * (p1 + p2 + p3) / (p1 * p2 * p3)
+    assert denominator < 0
+    return -20 * math.log10(dc_gain / abs(denominator)), math.sqrt(w2)
+
+
+@pytest.mark.parametrize("dc_gain, p1, p2", [
+    (1000.0, 100.0, 1e5),  # wide apart, margin near 90
+    (1000.0, 100.0, 2e4),  # near 45
+    (300.0, 1e3, 1e4),     # low margin
+    (50.0, 1e4, 1e4),      # coincident poles
+])
+def test_two_pole_margins(dc_gain, p1, p2):
+    w, phase_margin = two_pole_unity(dc_gain, 2 * np.pi * p1, 2 * np.pi * p2)
+    figures = run.margins(GRID, poles_response(GRID, dc_gain, (p1, p2)))
+    assert figures["unity_hz"] == pytest.approx(w / (2 * np.pi), rel=0.02)
+    assert abs(figures["phase_margin"] - phase_margin) < 1.0
+    lowest = abs(poles_response(GRID[:1], dc_gain, (p1, p2))[0])
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(lowest), abs=1e-9)
+    assert figures["gain_margin_db"] == math.inf
+
+
+def test_two_pole_margins_coarse_grid():
+    grid = np.logspace(1, 9, 8 * 10 + 1)
+    w, phase_margin = two_pole_unity(1000.0, 2 * np.pi * 100, 2 * np.pi * 2e4)
+    figures = run.margins(grid, poles_response(grid, 1000.0, (100, 2e4)))
+    assert figures["unity_hz"] == pytest.approx(w / (2 * np.pi), rel=0.02)
+    assert abs(figures["phase_margin"] - phase_margin) < 1.0
+
+
+@pytest.mark.parametrize("dc_gain, poles", [
+    (30.0, (1e3, 1e4, 1e5)),
+    (10.0, (1e3, 3e3, 1e4)),
+    (200.0, (10.0, 1e5, 3e5)),
+])
+def test_three_pole_gain_margin(dc_gain, poles):
+    gain_margin, _ = three_pole_gain_margin(dc_gain, *(2 * np.pi * p for p in poles))
+    assert gain_margin > 0
+    figures = run.margins(GRID, poles_response(GRID, dc_gain, poles))
+    assert figures["gain_margin_db"] == pytest.approx(gain_margin, abs=0.1)
+
+
+def test_three_pole_gain_margin_coarse_grid():
+    grid = np.logspace(1, 9, 8 * 10 + 1)
+    gain_margin, _ = three_pole_gain_margin(30.0, *(2 * np.pi * p for p in (1e3, 1e4, 1e5)))
+    figures = run.margins(grid, poles_response(grid, 30.0, (1e3, 1e4, 1e5)))
+    assert figures["gain_margin_db"] == pytest.approx(gain_margin, abs=0.3)
+
+
+def test_never_below_unity_is_refused():
+    with pytest.raises(BenchError, match="never falls below 1"):
+        run.margins(GRID, poles_response(GRID, 1e8, (1e3, 1e12)))
+
+
+def test_below_unity_at_lowest_frequency_is_refused():
+    with pytest.raises(BenchError, match="lowest frequency"):
+        run.margins(GRID, poles_response(GRID, 0.9, (1e3, 1e5)))
+    with pytest.raises(BenchError, match="lowest frequency"):
+        run.margins(GRID, poles_response(GRID, 1.0, (1e3, 1e5)))
+
+
+def test_positive_feedback_is_refused():
+    # a sign-flipped loop would otherwise read a phase margin near 205 deg
+    with pytest.raises(BenchError, match="positively"):
+        run.margins(GRID, -poles_response(GRID, 1000.0, (100, 2e4)))
+
+
+def test_lagging_but_negative_feedback_passes():
+    # phase -85 deg at the lowest frequency, from a pole far below the grid
+    figures = run.margins(GRID, poles_response(GRID, 1e6, (0.9, 1e6)))
+    assert figures["phase_margin"] == pytest.approx(90 - math.degrees(math.atan(figures["unity_hz"] / 1e6)),
+                                                    abs=1.0)
+
+
+def test_just_above_unity_at_lowest_frequency_passes():
+    figures = run.margins(GRID, poles_response(GRID, 1.01, (1e3, 1e5)))
+    assert figures["unity_hz"] > GRID[0]
+
+
+def garbled_loops():
+    gain = poles_response(GRID, 1000.0, (100, 2e4))
+    nan_gain = gain.copy()
+    nan_gain[100] = complex(math.nan, 0)
+    nan_first = gain.copy()
+    nan_first[0] = complex(math.nan, math.nan)
+    inf_gain = gain.copy()
+    inf_gain[5] = complex(math.inf, 0)
+    backwards = GRID.copy()
+    backwards[[50, 51]] = backwards[[51, 50]]
+    repeated = GRID.copy()
+    repeated[51] = repeated[50]
+    nan_frequency = GRID.copy()
+    nan_frequency[200] = math.nan
+    return {
+        "NaN in gain": (GRID, nan_gain),
+        "NaN at the first gain": (GRID, nan_first),
+        "inf in gain": (GRID, inf_gain),
+        "frequency swapped": (backwards, gain),
+        "frequency repeated": (repeated, gain),
+        "frequency falling": (GRID[::-1], gain),
+        "NaN in frequency": (nan_frequency, gain),
+        "empty": (np.array([]), np.array([], dtype=complex)),
+        "gain shorter": (GRID, gain[:-10]),
+        "frequency shorter": (GRID[:-10], gain),
+        "one point": (GRID[:1], gain[:1]),
+    }
+
+
+@pytest.mark.parametrize("name", list(garbled_loops()))
+def test_garbled_loop_is_refused(name):
+    frequency, gain = garbled_loops()[name]
+    with pytest.raises(BenchError):
+        run.margins(frequency, gain)
+
+
+# DOUBLE INJECTION
+# A single loop broken between x (fed by the forward path) and f (its input). The forward
+# path is a voltage -A v(f) behind Zo into x, and f sees Zi to ground. The voltage source of
+# the break holds v(f) - v(x), the current source pushes into x, and i_probe is the source's
+# branch current from f to x. Then
+#   voltage run: v(f) = 1 / (1 + A + Zo/Zi), v(x) = v(f) - 1, i_probe = -v(f)/Zi
+#   current run: v(x) = v(f) = 1 / (1/Zi + (1 + A)/Zo), i_probe = -v(f)/Zi
+# and the return ratio of the controlled source is T = A Zi / (Zi + Zo).
+
+def single_loop(frequency, dc_gain, pole_hz, ri, ci, zo):
+    s = 2j * np.pi * frequency
+    a = dc_gain / (1 + s / (2 * np.pi * pole_hz))
+    zi = ri / (1 + s * ri * ci)
+    f_v = 1 / (1 + a + zo / zi)
+    voltage_run = (f_v - 1, f_v, -f_v / zi)
+    v_i = 1 / (1 / zi + (1 + a) / zo)
+    current_run = (v_i, v_i, -v_i / zi)
+    return voltage_run, current_run, a * zi / (zi + zo)
+
+
+@pytest.mark.parametrize("dc_gain, pole_hz, ri, ci, zo", [
+    (1000.0, 1e3, 1e6, 1e-12, 1e5),     # light loading
+    (200.0, 1e4, 1e4, 10e-12, 1e5),     # source impedance ten times the input
+    (50.0, 1e5, 1e5, 0.0, 1e5),         # equal impedances, no capacitance
+    (2000.0, 30.0, 1e9, 50e-15, 2e6),   # gate-like input
+])
+def test_double_injection_finite_impedances(dc_gain, pole_hz, ri, ci, zo):
+    voltage_run, current_run, true = single_loop(GRID, dc_gain, pole_hz, ri, ci, zo)
+    loop = run.double_injection(GRID, voltage_run, current_run)
+    assert np.max(np.abs(loop / true - 1)) < 1e-3
+
+
+def test_double_injection_inductive_source():
+    zo = 1e4 + 2j * np.pi * GRID * 1e-3
+    voltage_run, current_run, true = single_loop(GRID, 500.0, 1e3, 1e5, 1e-12, zo)
+    loop = run.double_injection(GRID, voltage_run, current_run)
+    assert np.max(np.abs(loop / true - 1)) < 1e-3
+
+
+def test_double_injection_ideal_source_at_break():
+    # with Zo = 0 the current run moves nothing: v(x) = v(f) = 0, i_probe = 0, so 1/Ti = 0 and T = A
+    s = 2j * np.pi * GRID
+    a = 1000.0 / (1 + s / (2 * np.pi * 1e3))
+    zi = 1e5 / (1 + s * 1e5 * 1e-12)
+    f_v = 1 / (1 + a)
+    voltage_run = (f_v - 1, f_v, -f_v / zi)
+    zeros = np.zeros_like(s)
+    current_run = (zeros, zeros, zeros)
+    loop = run.double_injection(GRID, voltage_run, current_run)
+    assert np.max(np.abs(loop / a - 1)) < 1e-3
+    assert np.all(np.isfinite(loop))
+
+
+def test_double_injection_feeds_margins():
+    # Zi = Zo halves the forward gain, so T = 500 / (1 + s/p), unity at p sqrt(500^2 - 1)
+    voltage_run, current_run, _ = single_loop(GRID, 1000.0, 1e3, 1e6, 0.0, 1e6)
+    figures = run.margins(GRID, run.double_injection(GRID, voltage_run, current_run))
+    unity = 1e3 * math.sqrt(500.0 ** 2 - 1)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(500.0), abs=0.01)
+    assert figures["unity_hz"] == pytest.approx(unity, rel=0.02)
+    assert figures["phase_margin"] == pytest.approx(180 - math.degrees(math.atan(unity / 1e3)), abs=1.0)
+
+
+# NGSPICE OUTPUTS
+
+def test_read_scalars_good():
+    values = run.read_scalars(CASES / "scalars_good.txt")
+    assert values == {"vsn": 0.3012345, "vref": 0.6, "xcore.xp": 0.45,
+                      "@m.xcore.xn1_0.msky130_fd_pr__nfet_01v8_lvt[id]": -2.5e-8}
+
+
+@pytest.mark.parametrize("name", ["scalars_unparsed.txt", "scalars_empty.txt", "scalars_nan.txt",
+                                  "scalars_inf.txt", "scalars_malformed.txt"])
+def test_read_scalars_garbled(name):
+    with pytest.raises(BenchError):
+        run.read_scalars(CASES / name)
+
+
+def test_read_scalars_missing(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run.read_scalars(tmp_path / "absent.txt")
+
+
+def test_read_columns_good():
+    columns = run.read_columns(CASES / "columns_good.txt", ["a", "b"])
+    assert list(columns) == ["x", "a", "b"]
+    np.testing.assert_array_equal(columns["x"], [0.0, 1e-6, 2e-6])
+    np.testing.assert_array_equal(columns["a"], [0.1, 0.11, 0.12])
+    np.testing.assert_array_equal(columns["b"], [0.2, 0.21, 0.22])
+
+
+@pytest.mark.parametrize("name", ["columns_unparsed.txt", "columns_empty.txt", "columns_header_only.txt",
+                                  "columns_nan.txt", "columns_inf.txt", "columns_wrong_count.txt",
+                                  "columns_ragged.txt"])
+def test_read_columns_garbled(name):
+    with pytest.raises(BenchError):
+        run.read_columns(CASES / name, ["a", "b"])
+
+
+def test_read_columns_asks_for_more_than_written():
+    with pytest.raises(BenchError, match="columns"):
+        run.read_columns(CASES / "columns_good.txt", ["a", "b", "c"])
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run.read_columns(tmp_path / "absent.txt", ["a", "b"])
+
+
+# OPERATING POINT
+
+GOOD_STATE = {"vsn": 0.3, "vref": 0.6, "vsp": 0.9, "vip": 0.5, "vin": 0.5}
+
+
+def test_good_state_passes():
+    run.check_state(POINT, dict(GOOD_STATE))
+
+
+@pytest.mark.parametrize("node, value", [
+    ("vsn", 0.601),   # above vref
+    ("vsn", 0.6),     # on vref
+    ("vsn", 0.0),     # on ground
+    ("vref", 0.901),  # above vsp
+    ("vref", 0.299),  # below vsn
+    ("vsp", 1.201),   # above the supply
+    ("vip", -0.001),  # below ground
+    ("vip", 1.201),
+    ("vin", -0.001),
+    ("vin", 1.201),
+])
+def test_crossed_state_is_refused(node, value):
+    with pytest.raises(BenchError, match="false operating point"):
+        run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
+
+
+@pytest.mark.parametrize("node, value", [
+    ("vsn", 0.599), ("vsn", 0.001), ("vref", 0.899), ("vref", 0.301), ("vsp", 1.199),
+    ("vip", 0.0), ("vip", 0.001), ("vip", 1.2), ("vin", 0.0), ("vin", 1.199),
+])
+def test_state_just_inside_passes(node, value):
+    run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
+
+
+# HEADROOM
+
+def device(instance, model, drain, gate):
+    return run.Device(instance, model, drain, gate, "s", "b", 1.0, 1.0)
+
+
+def device_values(rows):
+    values = {}
+    for d, vds, vdsat, current in rows:
+        values[f"@{d.internal}[vds]".lower()] = vds
+        values[f"@{d.internal}[vdsat]".lower()] = vdsat
+        values[f"@{d.internal}[id]".lower()] = current
+    return values
+
+
+SHORT = device("xn1_0", "nfet_01v8_lvt", "d1", "g1")     # least |Vds|
+SATURATED = device("xp1_0", "pfet_01v8_lvt", "d2", "g2")  # least margin, negative as a pfet reads
+DIODE = device("xrn_0", "nfet_01v8_lvt", "d3", "d3")      # smaller on both counts, left out
+ROWS = [(SHORT, 0.20, 0.05, 10e-9), (SATURATED, -0.30, -0.25, -12e-9), (DIODE, 0.10, 0.09, 5e-9)]
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 0, 2]])
+def test_headroom_least_in_any_order(order):
+    rows = [ROWS[k] for k in order]
+    core = run.Core(["vdd"], [row[0] for row in rows])
+    (vds, vds_margin, vds_device), (margin_vds, margin, margin_device) = run.headroom(core, device_values(rows))
+    assert (vds, vds_device) == (pytest.approx(0.20), "xn1_0")
+    assert vds_margin == pytest.approx(0.15)
+    assert (margin, margin_device) == (pytest.approx(0.05), "xp1_0")
+    assert margin_vds == pytest.approx(0.30)
+
+
+def test_group_current():
+    second = device("xn1_1", "nfet_01v8_lvt", "d4", "g4")
+    core = run.Core(["vdd"], [row[0] for row in ROWS] + [second])
+    values = device_values(ROWS + [(second, 0.2, 0.05, 7e-9)])
+    assert run.group_current(core.devices, values, "N1") == pytest.approx(17e-9)
+    assert run.group_current(core.devices, values, "P1") == pytest.approx(-12e-9)
+
+
+def test_group_current_empty_group_fails():
+    with pytest.raises(BenchError, match="no devices"):
+        run.group_current([row[0] for row in ROWS], device_values(ROWS), "NS")
+
+
+# MEAN SUPPLY CURRENT
+
+def test_mean_over_one_number():
+    # from t = 2: trapezoids (1 + 3)/2 + (3 + 2)/2 = 4.5 over 2 s gives 2.25
+    time_axis = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([100.0, -50.0, 1.0, 3.0, 2.0])
+    assert run.mean_over(time_axis, signal, 2.0) == pytest.approx(2.25)
+
+
+def test_mean_over_uneven_steps():
+    # 1 from 0 to 1, then a ramp from 1 to 3 over 1 to 3: (1 + 4) / 3
+    time_axis = np.array([0.0, 0.25, 1.0, 3.0])
+    signal = np.array([1.0, 1.0, 1.0, 3.0])
+    assert run.mean_over(time_axis, signal, 0.0) == pytest.approx(5 / 3)
+
+
+# LOOP FILES
+@pytest.mark.parametrize("text, reason", [
+    ("frequency a b c d e f\n1 1 0 1 0 1 0\n2 nan 0 1 0 1 0\n", "finite"),
+    ("frequency a b c d e f\n1 1 0 1 0 one 0\n", "could not convert|one"),
+    ("frequency a b c d e f\n", "no rows"),
+    ("frequency a b c d e f\n1 1 0 1 0 1\n", "columns|wrong number"),
+])
+def test_read_complex_refuses_a_garbled_loop_file(tmp_path, text, reason):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(run.BenchError, match=reason):
+        run.read_complex(path, 3)
+
+
+def test_read_complex_reads_a_good_loop_file(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency a b c d e f\n10 1 2 3 4 5 6\n100 7 8 9 10 11 12\n")
+    frequency, values = run.read_complex(path, 3)
+    assert list(frequency) == [10, 100]
+    assert values[1][1] == 9 + 10j

@@ -249,23 +249,23 @@ vdd ramps from 0 to 1.2 V in 100 us with the core, replica, vref divider and bot
 
 | corner | T (C) | vsp, no load | vsp, 2 uA load | vsn, no load | vsn, 2 uA load | bench ORA, least phase margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | -20 | 63 / 8.7 / 351 | 70 / 22.1 / 462 | 73 / 11.3 / 314 | 79 / 24.8 / 396 | 68 |
-| tt | 27 | 56 / 8.0 / 374 | 65 / 21.0 / 472 | 75 / 10.6 / 313 | 78 / 23.8 / 397 | 68 |
-| tt | 85 | 59 / 7.2 / 357 | 67 / 20.0 / 458 | 75 / 10.0 / 289 | 78 / 23.3 / 380 | 69 |
-| ss | -20 | 66 / 9.1 / 332 | 74 / 22.5 / 408 | 73 / 11.2 / 292 | 80 / 24.6 / 343 | 69 |
-| ss | 27 | 62 / 8.5 / 324 | 70 / 21.6 / 421 | 72 / 10.4 / 299 | 78 / 23.8 / 365 | 69 |
-| ss | 85 | 57 / 7.6 / 348 | 66 / 20.8 / 434 | 74 / 10.0 / 281 | 77 / 23.1 / 360 | 69 |
-| ff | -20 | 56 / 8.3 / 400 | 65 / 21.3 / 513 | 76 / 11.1 / 330 | 79 / 25.0 / 422 | 67 |
-| ff | 27 | 57 / 6.9 / 406 | 65 / 19.3 / 517 | 76 / 10.8 / 313 | 78 / 24.1 / 415 | 68 |
-| ff | 85 | 63 / 7.6 / 350 | 68 / 19.2 / 466 | 75 / 10.6 / 307 | 78 / 23.2 / 401 | 69 |
-| sf | -20 | 66 / 9.0 / 337 | 74 / 23.2 / 417 | 74 / 11.3 / 291 | 80 / 25.2 / 353 | 68 |
-| sf | 27 | 63 / 8.9 / 321 | 71 / 22.3 / 426 | 72 / 10.9 / 296 | 79 / 24.5 / 369 | 68 |
-| sf | 85 | 57 / 7.9 / 340 | 66 / 21.6 / 429 | 74 / 10.5 / 284 | 77 / 23.9 / 359 | 68 |
-| fs | -20 | 55 / 7.6 / 424 | 64 / 20.6 / 527 | 77 / 11.1 / 322 | 79 / 24.2 / 422 | 68 |
-| fs | 27 | 59 / 7.3 / 398 | 66 / 19.2 / 511 | 76 / 10.6 / 316 | 78 / 23.1 / 419 | 68 |
-| fs | 85 | 69 / 9.2 / 322 | 70 / 19.9 / 450 | 74 / 10.6 / 338 | 77 / 22.1 / 433 | 70 |
+| tt | -20 | 63 / 8.4 / 351 | 70 / 21.3 / 462 | 73 / 10.9 / 314 | 79 / 24.3 / 396 | 68 |
+| tt | 27 | 56 / 7.7 / 374 | 65 / 20.6 / 472 | 75 / 10.4 / 313 | 78 / 23.6 / 397 | 68 |
+| tt | 85 | 59 / 6.8 / 357 | 67 / 19.3 / 458 | 75 / 9.9 / 289 | 78 / 23.0 / 380 | 69 |
+| ss | -20 | 66 / 8.6 / 332 | 74 / 22.5 / 408 | 73 / 10.8 / 292 | 80 / 24.2 / 343 | 69 |
+| ss | 27 | 62 / 8.4 / 324 | 70 / 21.4 / 421 | 72 / 10.3 / 299 | 78 / 23.2 / 365 | 69 |
+| ss | 85 | 57 / 7.2 / 348 | 66 / 20.4 / 434 | 74 / 9.9 / 281 | 77 / 22.7 / 360 | 69 |
+| ff | -20 | 56 / 7.9 / 400 | 65 / 20.5 / 513 | 76 / 11.1 / 330 | 79 / 24.7 / 422 | 67 |
+| ff | 27 | 57 / 6.7 / 406 | 65 / 19.2 / 517 | 76 / 10.4 / 313 | 78 / 23.9 / 415 | 68 |
+| ff | 85 | 63 / 7.5 / 350 | 68 / 19.0 / 466 | 75 / 10.3 / 307 | 78 / 23.2 / 401 | 69 |
+| sf | -20 | 66 / 8.7 / 337 | 74 / 22.6 / 417 | 74 / 11.1 / 291 | 80 / 24.8 / 353 | 68 |
+| sf | 27 | 63 / 8.6 / 321 | 71 / 21.6 / 426 | 72 / 10.6 / 296 | 79 / 23.9 / 369 | 68 |
+| sf | 85 | 57 / 7.7 / 340 | 66 / 20.9 / 429 | 74 / 10.3 / 284 | 77 / 23.5 / 359 | 68 |
+| fs | -20 | 55 / 7.4 / 424 | 64 / 19.9 / 527 | 77 / 11.0 / 322 | 79 / 24.0 / 422 | 68 |
+| fs | 27 | 59 / 6.9 / 398 | 66 / 18.7 / 511 | 76 / 10.3 / 316 | 78 / 23.1 / 419 | 68 |
+| fs | 85 | 69 / 8.7 / 322 | 70 / 19.3 / 450 | 74 / 10.4 / 338 | 77 / 21.8 / 433 | 70 |
 
-The 2 uA load is an ideal current drawn from vsp (or pushed into vsn) on top of the core's own. The vsp regulator keeps 55 to 69 degrees at rest and 64 to 74 degrees under load, the vsn regulator 72 to 80 degrees, so both clear 45 degrees everywhere. The gain margin of the vsp loop at rest is the tightest figure, 6.9 to 9.2 dB (the feasibility run gave at least 7.7 dB). The DC loop gain at rest is 29 to 38 dB (vsp) and 33 to 34 dB (vsn), which sets the stack error of a few millivolts. The bench ORA keeps at least 67 degrees at rest, under the regulator load and at +/-1 uA.
+The 2 uA load is an ideal current drawn from vsp (or pushed into vsn) on top of the core's own. The vsp regulator keeps 55 to 69 degrees at rest and 64 to 74 degrees under load, the vsn regulator 72 to 80 degrees, so both clear 45 degrees everywhere. The gain margin of the vsp loop at rest is the tightest figure, 6.7 to 8.7 dB (the feasibility run gave at least 7.7 dB). The driver interpolates the -180 degree crossing on the 40-points-per-decade grid; an earlier version of the table took the first point past it and read up to 0.9 dB high. The DC loop gain at rest is 29 to 38 dB (vsp) and 33 to 34 dB (vsn), which sets the stack error of a few millivolts. The bench ORA keeps at least 67 degrees at rest, under the regulator load and at +/-1 uA.
 
 The regulators draw 238 nA of their own at tt 27 C (221 to 266 nA over all corners), against the 300 nA limit. Of this, 180 nA is the two tails and 60 nA the two copies. The pass devices carry 149 to 196 nA at rest and 2.03 to 2.05 uA at +/-1 uA.
 
@@ -310,7 +310,7 @@ The replica centre gives the best Iq, because the compressor then runs exactly l
 
 **Replica middle pair.** With RA and RB at 4/1 the replica drew 1176 nA at fs 85 C. Making them 2/2 and 1/2 brought ff 85 C from 769 nA to 333 and 231 nA, and 1/4 brought it to 137 nA and fs 85 C to 187 nA, with Iq moving by 0.001 at most. These runs used the replica-centre vref. We keep 1/4.
 
-**Miller capacitor.** At 11 by 11 um (0.25 pF) the vsp loop fell to 41 to 54 degrees at tt 27, ss 85, ff 27 and sf -20 C at rest. At 16 by 16 um (0.52 pF) it gained 3 to 6 degrees and at most 0.2 dB of gain margin at those points for 31 % more area. We keep 14 by 14 um.
+**Miller capacitor.** At 11 by 11 um (0.25 pF) the vsp loop fell to 41 to 54 degrees at tt 27, ss 85, ff 27 and sf -20 C at rest. At 16 by 16 um (0.52 pF) it gained 3 to 6 degrees and at most 0.2 dB of gain margin at those points (read before the gain margin was interpolated) for 31 % more area. We keep 14 by 14 um.
 
 **Bench ORA.** A single integrator with a zero whose high-frequency gain was 1 made ngspice stop with a time step too small at fs 85 C and reltol 1e-7. We read this as the loop through the input node having almost no margin at high frequency, because the gate swing returns to iip through the Cgd of N1 and P1. A single proportional-integral stage with a high-frequency gain of 0.1 settled, but left 9 mV of error on the input node at fs 85 C and 0.05 % THD there, which was the ORA's finite gain and not the core. The two-stage form now in the bench removes that. Note that THD still moves with the ORA's gain at fs 85 C (it rose 2.2 times when the zeros were lowered by a factor of 1.5 in a trial with the replica-centre vref), so the real ORA's gain at 1 kHz belongs in the THD budget. These ORA runs used the replica-centre vref.
 
@@ -321,11 +321,11 @@ The replica centre gives the best Iq, because the compressor then runs exactly l
 No target is missed. Iq/Iq_ref lies within 0.975 to 1.195 at all 15 corner-temperatures and after every ramp, THD is at most 3.4e-4 %, both regulators keep at least 55 degrees, and their own current is 238 nA at tt 27 C. The following points remain open.
 
 - The pass devices sit at the edge of saturation with 2 uA flowing at ss and sf -20 C (9 to 12 mV above Vdsat). The rails still sag by only 3.0 to 6.4 mV there.
-- The vsp loop has 6.9 dB of gain margin at ff 27 C, below the 7.7 dB of the feasibility run. A larger Miller capacitor raised it by 0.2 dB at most.
+- The vsp loop has 6.7 dB of gain margin at ff 27 C and 6.8 dB at tt 85 C, below the 7.7 dB of the feasibility run. A larger Miller capacitor raised it by 0.2 dB at most, a figure read with the earlier, uninterpolated gain margin.
 - vref is a high-impedance node at cold slow-PMOS corners (0.04 nA through the divider at sf -20 C), so the ramp settles there in 177 us. Only gates hang on it in this bench. The ORAs and the twelve mirror amplifiers will add their input capacitance and coupling.
 - The replica draws up to 187 nA at fs 85 C, which the supply budget must carry.
 - The ORAs, the expander drain regulators and the Iq_ref source are ideal in these benches.
-- The driver benches/core/run.py has no unit tests yet, because the tests folder lies outside this study.
+- tests/test_core_bench.py holds short tests of the driver's readers and figures (margins against analytic two- and three-pole loops, the double injection against a solved loop). The decks themselves are not covered by unit tests.
 
 ## Running
 
@@ -337,6 +337,6 @@ The driver runs at most 4 ngspice processes at once, each with one thread, in it
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py dc` | 15 | 44 s |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py thd` | 15 | 69 s |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py ramp` | 15 | 36 s |
-| `PYTHONPATH=src .venv/bin/python benches/core/run.py loop` | 60 | 154 s |
+| `PYTHONPATH=src .venv/bin/python benches/core/run.py loop` | 60 | 154 s (160 s in the rerun that made the table above) |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py drain` | 4 | 21 s |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py all` | 124 | 5 min 57 s |
