@@ -385,3 +385,15 @@ def test_read_complex_reads_a_good_loop_file(tmp_path):
     frequency, values = run.read_complex(path, 3)
     assert list(frequency) == [10, 100]
     assert values[1][1] == 9 + 10j
+
+
+def test_a_value_printed_twice_is_refused(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vsn = 0.3\nvsn = 0.4\n")
+    with pytest.raises(run.BenchError, match="printed twice"):
+        run.read_scalars(path)
+
+
+def test_a_state_without_a_rail_is_refused():
+    with pytest.raises(run.BenchError, match="no value of vsp"):
+        run.check_state(POINT, {"vsn": 0.3, "vref": 0.6, "vip": 0.6, "vin": 0.6})

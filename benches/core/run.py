@@ -189,7 +189,10 @@ def read_scalars(path):
                 value = math.nan
             if not math.isfinite(value):
                 raise BenchError(f"{path.name}: no finite number in {line.strip()!r}")
-            values[match.group(1).lower()] = value
+            name = match.group(1).lower()
+            if name in values:
+                raise BenchError(f"{path.name}: {name} is printed twice")
+            values[name] = value
         elif line.strip():
             raise BenchError(f"{path.name}: unparsed line {line.strip()!r}")
     if not values:
@@ -238,6 +241,9 @@ def print_lines(vectors, path, per_line=12):
 
 def check_state(point, nodes, state="zero input"):
     """Refuse an operating point that lies outside the supply or has its rails crossed."""
+    missing = [name for name in ("vsn", "vref", "vsp", "vip", "vin") if name not in nodes]
+    if missing:
+        raise BenchError(f"{point.label}: no value of {', '.join(missing)} at {state}")
     v = {name: nodes[name] for name in ("vsn", "vref", "vsp", "vip", "vin")}
     if not (0 < v["vsn"] < v["vref"] < v["vsp"] < 1.2) or not all(0 <= v[n] <= 1.2 for n in ("vip", "vin")):
         raise BenchError(f"{point.label}: false operating point at {state} (" +
@@ -267,6 +273,8 @@ def headroom(core, devices):
         vds = abs(devices[f"@{device.internal}[vds]".lower()])
         vdsat = abs(devices[f"@{device.internal}[vdsat]".lower()])
         rows.append((vds, vds - vdsat, device.instance))
+    if not rows:
+        raise BenchError("the core has no device that is not a diode")
     least_vds = min(rows)
     least_margin = min(rows, key=lambda row: row[1])
     return least_vds, least_margin
