@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from rastermatch.checks import CheckError, fft
+from rastermatch.kit import model_library as kit_library
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -131,13 +132,7 @@ class Point:
 
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so the sky130A model library cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise BenchError(f"model library {path} is missing")
-    return path
+    return kit_library(BenchError)
 
 
 def write_deck(point, folder, template, values):
