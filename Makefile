@@ -6,11 +6,11 @@ HDL21_VENV := .venv-hdl21
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
 HDL21_PYTHON := $(HDL21_VENV)/bin/python
 CELLS := pair ring cmp_pair_n cmp_pair_p
-NETLISTS := pair ring cmp_pair_n cmp_pair_p
+NETLISTS := pair ring cmp_pair_n cmp_pair_p core
 
-.PHONY: all layouts netlists test signoff venvs devices clean
+.PHONY: all layouts netlists sizes test signoff venvs devices clean
 
-all: netlists layouts
+all: sizes netlists layouts
 
 venvs: $(VENV)/.installed $(HDL21_VENV)/.installed
 
@@ -27,6 +27,10 @@ $(HDL21_VENV)/.installed: requirements-hdl21.txt
 # LAYOUTS
 layouts: $(VENV)/.installed
 	$(PYTHON) -m rastermatch.cells --out build/gds $(CELLS)
+
+# SIZES, written again from the sizing rules; sign-off holds design/sizes.toml equal to it
+sizes: $(VENV)/.installed
+	$(PYTHON) -m rastermatch.sizing.sizes --out build/design/sizes.toml
 
 # SCHEMATIC NETLISTS
 netlists: $(HDL21_VENV)/.installed

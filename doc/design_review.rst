@@ -125,7 +125,7 @@ Findings
      - At sf -20 C the centred vsp is 1.049 V. An NMOS-input amplifier sensing vsp turned its pass device fully on, vsp settled 128 mV high and Iq ran at 8.4 times its target.
      - No amplifier senses vsp. The regulator compares nodes near mid-supply (a diode-connected P1 copy hung from vsp at Iq_ref against the matching replica node) and is rerun over 0.82 to 1.07 V with a real tail.
      - Iq table of the core issue with real regulators at 15 corner-temperatures.
-     - Yes, on the schematic. The regulators of benches/core/core.spice compare the P1 and N1 copies with the replica centre, and ``benches/core/run.py op`` and ``loop`` give vsp of 0.818 to 1.068 V, at least 132 mV across the pass device and 55 to 69 degrees of margin at all 15 corner-temperatures (doc/core_study.md). Not yet in logamp's sign-off.
+     - Yes, on the schematic. The regulators of the core (netlist/core.spice, written from design/sizes.toml by the Hdl21 module) compare the P1 and N1 copies with the replica centre, and ``benches/core/run.py op`` and ``loop`` give vsp of 0.818 to 1.068 V, at least 132 mV across the pass device and 55 to 69 degrees of margin at all 15 corner-temperatures (doc/core_study.md). Not yet in logamp's sign-off.
    * - R19. No tail room for a PMOS-input ORA
      - high
      - With its gate at 0.6 V, 15 nA and L = 8 um, a PMOS input device needs 0.632 to 0.655 V of Vsg at sf -20 C, leaving -32 to -55 mV for a tail that needs about 87 mV.

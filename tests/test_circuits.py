@@ -21,6 +21,7 @@ PORTS = {
     "ring": "dn gn sn vss dp gp sp vdd",
     "cmp_pair_n": "iip iin vip vin vgn vss",
     "cmp_pair_p": "iip iin vip vin vgp vdd",
+    "core": "vdd vss iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vref iqref iqrefp",
 }
 PAIR_TERMINALS = {  # (drain, gate, source) of each device, body last
     "pair": ([("da", "ga", "s"), ("db", "gb", "s")], "vss"),
@@ -31,6 +32,8 @@ PAIR_TERMINALS = {  # (drain, gate, source) of each device, body last
 # what vlsirtools 7.0.0 writes for the ring cell, as the converter receives it
 HDL21_RING = (ROOT / "tests" / "fixtures" / "vlsirtools_ring.spice").read_text()
 PLAIN_RING = (ROOT / "tests" / "cases" / "plain_ring.spice").read_text()
+# the core as the core study ran it, written by hand before the Hdl21 module
+CORE_STUDY = ROOT / "tests" / "cases" / "core_study.spice"
 
 
 def hdl21_python():
@@ -56,10 +59,28 @@ def read_netlist(text):
     assert keyword == ".subckt" and closing == ".ends"
     instances = []
     for line in body:
-        name, d, g, s, b, model, *pairs = line.split()
-        parameters = dict(pair.split("=", 1) for pair in pairs)
-        instances.append((name, d, g, s, b, model, parameters))
+        words = line.split()
+        plain = [word for word in words if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        assert words == plain + [f"{key}={value}" for key, value in parameters.items()], line
+        name, *nodes, model = plain
+        instances.append((name, *nodes, model, parameters))
     return first, header[0], header[1:], instances
+
+
+def study_instances():
+    """(name, nodes..., model, w, l) of every device of the core study's netlist, names in lower case."""
+    rows = []
+    for line in CORE_STUDY.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        plain = [word for word in words if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        assert parameters.pop("nf", "1") == "1"
+        rows.append((plain[0].lower(), *plain[1:], float(parameters.pop("w")), float(parameters.pop("l"))))
+        assert not parameters, line
+    return sorted(rows)
 
 
 def finger_name(device, k):
@@ -103,7 +124,27 @@ def test_port_order(cell):
     assert ports == PORTS[cell].split()
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def test_core_holds_the_study_devices():
+    _, _, _, instances = read_netlist((ROOT / "netlist" / "core.spice").read_text())
+    found = sorted((name.lower(), *rest[:-1], float(rest[-1]["w"]), float(rest[-1]["l"]))
+                   for name, *rest in instances)
+    assert len(found) == 70
+    assert found == study_instances()
+
+
+def test_core_follows_sizes():
+    _, _, _, instances = read_netlist((ROOT / "netlist" / "core.spice").read_text())
+    counts = {}
+    for name, *nodes, model, parameters in instances:
+        device = name[1:].split("_")[0].upper()
+        counts[device] = counts.get(device, 0) + 1
+        size = SIZES["core"][device]
+        assert model == f"sky130_fd_pr__{size['device']}", name
+        assert (float(parameters["w"]), float(parameters["l"])) == (size["w"], size["l"]), name
+    assert counts == {name: size["fingers"] for name, size in SIZES["core"].items() if isinstance(size, dict)}
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "core"])
 def test_devices_follow_sizes(cell):
     _, _, _, instances = read_netlist((ROOT / "netlist" / f"{cell}.spice").read_text())
     found = [(name[1:], d, g, s, b, model, float(parameters["w"]), float(parameters["l"]))
@@ -118,7 +159,7 @@ def test_no_multiplier(cell):
     _, _, _, instances = read_netlist(text)
     for *_, parameters in instances:
         assert sorted(parameters) == ["l", "w"]
-    assert not re.search(r"\b(m|mult|nf)\s*=", text, re.I)
+    assert not re.search(r"\b(m|mult|mf|nf)\s*=", text, re.I)
 
 
 # GENERATOR
@@ -172,11 +213,22 @@ BAD_SIZES = {
     "cmp_pair_n with a pfet": ("cmp_pair_n", "cmp_pair_n", "device", "pfet_01v8_lvt"),
     "ring nmos fingers 2": ("ring", "ring.nmos", "fingers", 2),
     "ring pmos as nfet": ("ring", "ring.pmos", "device", "nfet_01v8_lvt"),
+    "core N1 as pfet": ("core", "core.N1", "device", "pfet_01v8_lvt"),
+    "core NA as nfet": ("core", "core.NA", "device", "nfet_01v8_lvt"),
+    "core N3 fingers 0": ("core", "core.N3", "fingers", 0),
+    "core RA w missing": ("core", "core.RA", "w", None),
+    "core PCC as nfet": ("core", "core.PCC", "device", "nfet_01v8_lvt"),
+    "core NCC fingers 2": ("core", "core.NCC", "fingers", 2),
+    "core NCC l 0": ("core", "core.NCC", "l", 0),
+    "core without PS": ("core", "core", "PS", None),
+    "core with a device it does not hold": ("core", "core", "NX", {"device": "nfet_01v8_lvt", "w": 1.0, "l": 1.0, "fingers": 1}),
+    "no core": ("core", "", "core", None),
 }
 GOOD_SIZES = {
     "pair fingers 1": ("pair", "pair", "fingers", 1),
     "pair w 0.42": ("pair", "pair", "w", 0.42),
     "pair fingers 3": ("pair", "pair", "fingers", 3),
+    "core N1 fingers 3": ("core", "core.N1", "fingers", 3),
 }
 BUILD_CASES = """\
 import copy, sys, tomllib
@@ -186,7 +238,7 @@ sizes = tomllib.load(open("design/sizes.toml", "rb"))
 for label, (cell, table, key, value) in CASES.items():
     changed = copy.deepcopy(sizes)
     part = changed
-    for name in table.split("."):
+    for name in filter(None, table.split(".")):
         part = part[name]
     if value is None:
         del part[key]
@@ -218,7 +270,7 @@ def test_modules_refuse_bad_sizes():
 def test_modules_accept_sizes_at_the_limits():
     outcomes = build_cases(GOOD_SIZES)
     assert outcomes == {"pair fingers 1": "built 4 instances", "pair w 0.42": "built 6 instances",
-                        "pair fingers 3": "built 8 instances"}
+                        "pair fingers 3": "built 8 instances", "core N1 fingers 3": "built 71 instances"}
 
 
 # CONVERTER FROM HDL21'S NETLIST
@@ -255,6 +307,37 @@ def test_converter_refuses_unexpected_text(case, old, new):
     assert text != HDL21_RING, case
     with pytest.raises(CircuitError):
         plain_subckt(text, "ring")
+
+
+# the MiM capacitor as vlsirtools 7.0.0 writes it
+HDL21_CAPACITOR = """\
+.SUBCKT core
++ a b
+xPCC
++ a b
++ sky130_fd_pr__cap_mim_m3_1
++ w='14' l='14' mf='1'
+.ENDS
+"""
+
+
+def test_converter_writes_a_capacitor():
+    assert plain_subckt(HDL21_CAPACITOR, "core").splitlines()[1:] == [
+        ".subckt core a b", "XPCC a b sky130_fd_pr__cap_mim_m3_1 w=14 l=14", ".ends"]
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("two plates", "mf='1'", "mf='2'"),
+    ("a multiple", "mf='1'", "mf='1' m='2'"),
+    ("three nodes", "xPCC\n+ a b\n", "xPCC\n+ a b a\n"),
+    ("a junction parameter", "mf='1'", "mf='1' ad='1'"),
+    ("no length", " l='14'", ""),
+])
+def test_converter_refuses_a_bad_capacitor(case, old, new):
+    text = HDL21_CAPACITOR.replace(old, new, 1)
+    assert text != HDL21_CAPACITOR, case
+    with pytest.raises(CircuitError):
+        plain_subckt(text, "core")
 
 
 def test_converter_refuses_a_subcircuit_without_devices():

@@ -397,3 +397,48 @@ def test_a_value_printed_twice_is_refused(tmp_path):
 def test_a_state_without_a_rail_is_refused():
     with pytest.raises(run.BenchError, match="no value of vsp"):
         run.check_state(POINT, {"vsn": 0.3, "vref": 0.6, "vip": 0.6, "vin": 0.6})
+
+
+# THE GENERATED CORE
+def test_the_generated_core_is_read():
+    core = run.read_core(ROOT / "netlist" / "core.spice")
+    assert core.ports[:2] == ["vdd", "vss"]
+    assert len(core.devices) == 68  # 70 instances less the two MiM capacitors
+    assert {device.group for device in core.devices if device.instance.startswith("xn1_")} == {"N1"}
+
+
+def test_regulator_loops_break_on_the_generated_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "CORE", ROOT / "netlist" / "core.spice")
+    lines = run.broken_core(tmp_path).read_text().splitlines()
+    sensing = [line.split() for line in lines if line.lower().startswith(("xpa_", "xna_"))]
+    assert len(sensing) == 6 and all(words[2] in ("xpf", "xnf") for words in sensing)
+    assert lines[-1] == ".ends" and "vprobep xpf xp dc 0 ac 0" in lines
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("Xpa_1 pd xp", "Xpa_1 pd xq", "does not sense xp"),
+    (".ends", "", "no .ends"),
+])
+def test_a_core_that_cannot_be_broken_fails(tmp_path, monkeypatch, old, new, reason):
+    text = (ROOT / "netlist" / "core.spice").read_text()
+    assert old in text
+    changed = tmp_path / "core.spice"
+    changed.write_text(text.replace(old, new))
+    monkeypatch.setattr(run, "CORE", changed)
+    with pytest.raises(run.BenchError, match=reason):
+        run.broken_core(tmp_path)
+
+
+def test_a_core_without_an_error_amplifier_fails(tmp_path, monkeypatch):
+    text = (ROOT / "netlist" / "core.spice").read_text()
+    changed = tmp_path / "core.spice"
+    changed.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Xna_")) + "\n")
+    monkeypatch.setattr(run, "CORE", changed)
+    with pytest.raises(run.BenchError, match="xna_"):
+        run.broken_core(tmp_path)
+
+
+def test_points_outside_the_bench_are_refused():
+    with pytest.raises(run.BenchError, match="none of the chosen points"):
+        run.pick(run.all_points("op"), {("nokit", 27)})
+    assert len(run.pick(run.all_points("op"), {("tt", 27)})) == 1

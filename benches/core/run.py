@@ -23,7 +23,7 @@ from rastermatch.kit import model_library as kit_library
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BUILD = ROOT / "build" / "core"
-CORE = HERE / "core.spice"
+CORE = ROOT / "netlist" / "core.spice"  # written by rastermatch.circuits from design/sizes.toml
 STUDY = ""
 BENCH = HERE / "bench.spice"
 
@@ -452,19 +452,27 @@ BREAKS = {"xpa_": ("xp", "xpf"), "xna_": ("xn", "xnf")}
 def broken_core(folder):
     """Copy the core with both error amplifiers' sensing gates moved to probe nodes."""
     lines = []
+    broken = set()
+    closed = False
     for raw in CORE.read_text().splitlines():
         words = raw.split()
-        if words and any(words[0].startswith(prefix) for prefix in BREAKS):
-            prefix = next(p for p in BREAKS if words[0].startswith(p))
+        if words and any(words[0].lower().startswith(prefix) for prefix in BREAKS):
+            prefix = next(p for p in BREAKS if words[0].lower().startswith(p))
             node, probe = BREAKS[prefix]
             if words[2] != node:
                 raise BenchError(f"{words[0]} does not sense {node}")
             words[2] = probe
             raw = " ".join(words)
-        if raw.startswith(".ends core"):
+            broken.add(prefix)
+        if words and words[0].lower() == ".ends" and not closed:
             lines += ["* LOOP PROBES", "vprobep xpf xp dc 0 ac 0", "iprobep 0 xp dc 0 ac 0",
                       "vproben xnf xn dc 0 ac 0", "iproben 0 xn dc 0 ac 0"]
+            closed = True
         lines.append(raw)
+    missing = sorted(set(BREAKS) - broken)
+    if missing or not closed:
+        raise BenchError(f"{CORE.name}: cannot break the regulator loops; "
+                         + (f"no instance {', '.join(missing)}" if missing else "no .ends"))
     path = folder / "core_broken.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -603,7 +611,10 @@ def all_points(bench):
 
 
 def pick(points, selected):
-    return [p for p in points if selected is None or (p.corner, p.temperature) in selected]
+    picked = [p for p in points if selected is None or (p.corner, p.temperature) in selected]
+    if not picked:
+        raise BenchError("none of the chosen points is a point of this bench")
+    return picked
 
 
 # REPORTS
@@ -828,8 +839,12 @@ DRAIN_OFFSETS = {"held at vref": (0.0, 0.0), "all drains 0.3 V up": (0.3, 0.3),
                  "all drains 0.3 V down": (-0.3, -0.3), "nfet drains up, pfet drains down": (0.3, -0.3)}
 
 
+POINTS = []  # the --points of this run, so that each table names the run that made it
+
+
 def command(bench):
-    return f"PYTHONPATH=src .venv/bin/python benches/core/run.py {bench}"
+    points = f" --points {' '.join(POINTS)}" if POINTS else ""
+    return f"PYTHONPATH=src .venv/bin/python benches/core/run.py {bench}{points}"
 
 
 def run_op(core, jobs, selected):
@@ -890,6 +905,7 @@ def main(argv=None):
     selected = None
     if arguments.points:
         selected = {(c, int(t)) for c, t in (p.split(":") for p in arguments.points)}
+        POINTS[:] = arguments.points
     benches = ("op", "dc", "thd", "ramp", "loop", "drain") if arguments.bench == "all" else (arguments.bench,)
     passed = True
     for bench in benches:

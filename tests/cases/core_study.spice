@@ -1,4 +1,6 @@
-* logamp core at code 0 with replica, vsp and vsn regulators (scheme A)
+* logamp core at code 0 with replica, vsp and vsn regulators (scheme A), as written by hand for
+* the core study before the Hdl21 module existed. The tests hold the generated netlist/core.spice
+* to the same devices, nets and sizes.
 * Every ratioed device is repeated unit fingers with nf=1, never one wide instance, because the
 * kit's corner shift depends on the instance width.
 
