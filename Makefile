@@ -6,7 +6,7 @@ HDL21_VENV := .venv-hdl21
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
 HDL21_PYTHON := $(HDL21_VENV)/bin/python
 CELLS := pair ring cmp_pair_n cmp_pair_p
-NETLISTS := pair ring cmp_pair_n cmp_pair_p core
+NETLISTS := pair ring cmp_pair_n cmp_pair_p core ora
 
 .PHONY: all layouts netlists sizes test signoff venvs devices clean
 

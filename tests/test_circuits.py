@@ -21,8 +21,11 @@ PORTS = {
     "ring": "dn gn sn vss dp gp sp vdd",
     "cmp_pair_n": "iip iin vip vin vgn vss",
     "cmp_pair_p": "iip iin vip vin vgp vdd",
-    "core": "vdd vss iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vref iqref iqrefp",
+    "core": "vdd vss iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vgn vgp vref iqref iqrefp",
+    "ora": "in ref out vdd vss nbias",
 }
+# at code 0 the compressor sources sit on the rails, as the core study wired them
+CODE_0 = {"vgn": "vsn", "vgp": "vsp"}
 PAIR_TERMINALS = {  # (drain, gate, source) of each device, body last
     "pair": ([("da", "ga", "s"), ("db", "gb", "s")], "vss"),
     "cmp_pair_n": ([("iip", "vip", "vgn"), ("iin", "vin", "vgn")], "vss"),
@@ -69,7 +72,8 @@ def read_netlist(text):
 
 
 def study_instances():
-    """(name, nodes..., model, w, l) of every device of the core study's netlist, names in lower case."""
+    """(name, nodes..., model, w, l) of every device of the core study's netlist, names in lower case and
+    the one-plate capacitors named as their first plate."""
     rows = []
     for line in CORE_STUDY.read_text().splitlines():
         words = line.split()
@@ -78,7 +82,9 @@ def study_instances():
         plain = [word for word in words if "=" not in word]
         parameters = dict(word.split("=", 1) for word in words if "=" in word)
         assert parameters.pop("nf", "1") == "1"
-        rows.append((plain[0].lower(), *plain[1:], float(parameters.pop("w")), float(parameters.pop("l"))))
+        name = plain[0].lower()
+        name = name if "_" in name else f"{name}_1"
+        rows.append((name, *plain[1:], float(parameters.pop("w")), float(parameters.pop("l"))))
         assert not parameters, line
     return sorted(rows)
 
@@ -126,8 +132,8 @@ def test_port_order(cell):
 
 def test_core_holds_the_study_devices():
     _, _, _, instances = read_netlist((ROOT / "netlist" / "core.spice").read_text())
-    found = sorted((name.lower(), *rest[:-1], float(rest[-1]["w"]), float(rest[-1]["l"]))
-                   for name, *rest in instances)
+    found = sorted((name.lower(), *[CODE_0.get(net, net) for net in rest[:-2]], rest[-2], float(rest[-1]["w"]),
+                    float(rest[-1]["l"])) for name, *rest in instances)
     assert len(found) == 70
     assert found == study_instances()
 
@@ -144,7 +150,31 @@ def test_core_follows_sizes():
     assert counts == {name: size["fingers"] for name, size in SIZES["core"].items() if isinstance(size, dict)}
 
 
-@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "core"])
+def test_ora_follows_sizes():
+    _, _, _, instances = read_netlist((ROOT / "netlist" / "ora.spice").read_text())
+    counts = {}
+    for name, *nodes, model, parameters in instances:
+        device = name[1:].split("_")[0].upper()
+        counts[device] = counts.get(device, 0) + 1
+        size = SIZES["ora"][device]
+        assert model == f"sky130_fd_pr__{size['device']}", name
+        assert float(parameters["l"]) == size["l"], name
+        if "w" in parameters:
+            assert float(parameters["w"]) == size["w"], name
+    assert counts == {name: size["fingers"] for name, size in SIZES["ora"].items() if isinstance(size, dict)}
+
+
+def test_ora_resistor_is_one_chain():
+    _, _, _, instances = read_netlist((ROOT / "netlist" / "ora.spice").read_text())
+    segments = [nodes for name, *nodes, model, _ in instances if name.lower().startswith("xrz_")]
+    ends = [net for first, second, _ in segments for net in (first, second)]
+    assert segments[0][0] == "nz" and segments[-1][1] == "n1"
+    assert all(a[1] == b[0] for a, b in zip(segments, segments[1:]))
+    assert sorted(net for net in set(ends) if ends.count(net) == 1) == ["n1", "nz"]
+    assert all(body == "vss" for *_, body in segments)
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in ("core", "ora")])
 def test_devices_follow_sizes(cell):
     _, _, _, instances = read_netlist((ROOT / "netlist" / f"{cell}.spice").read_text())
     found = [(name[1:], d, g, s, b, model, float(parameters["w"]), float(parameters["l"]))
@@ -158,7 +188,7 @@ def test_no_multiplier(cell):
     text = (ROOT / "netlist" / f"{cell}.spice").read_text()
     _, _, _, instances = read_netlist(text)
     for *_, parameters in instances:
-        assert sorted(parameters) == ["l", "w"]
+        assert sorted(parameters) in (["l", "w"], ["l"])
     assert not re.search(r"\b(m|mult|mf|nf)\s*=", text, re.I)
 
 
@@ -223,12 +253,21 @@ BAD_SIZES = {
     "core without PS": ("core", "core", "PS", None),
     "core with a device it does not hold": ("core", "core", "NX", {"device": "nfet_01v8_lvt", "w": 1.0, "l": 1.0, "fingers": 1}),
     "no core": ("core", "", "core", None),
+    "ora MA as pfet": ("ora", "ora.MA", "device", "pfet_01v8_lvt"),
+    "ora RZ wider": ("ora", "ora.RZ", "w", 0.69),
+    "ora RZ in parallel": ("ora", "ora.RZ", "connection", "parallel"),
+    "ora RZ as a capacitor": ("ora", "ora.RZ", "device", "cap_mim_m3_1"),
+    "ora CC in series": ("ora", "ora.CC", "connection", "series"),
+    "ora CI garbled connection": ("ora", "ora.CI", "connection", "across"),
+    "ora without CC": ("ora", "ora", "CC", None),
+    "no ora": ("ora", "", "ora", None),
 }
 GOOD_SIZES = {
     "pair fingers 1": ("pair", "pair", "fingers", 1),
     "pair w 0.42": ("pair", "pair", "w", 0.42),
     "pair fingers 3": ("pair", "pair", "fingers", 3),
     "core N1 fingers 3": ("core", "core.N1", "fingers", 3),
+    "ora RZ one segment": ("ora", "ora.RZ", "fingers", 1),
 }
 BUILD_CASES = """\
 import copy, sys, tomllib
@@ -270,7 +309,8 @@ def test_modules_refuse_bad_sizes():
 def test_modules_accept_sizes_at_the_limits():
     outcomes = build_cases(GOOD_SIZES)
     assert outcomes == {"pair fingers 1": "built 4 instances", "pair w 0.42": "built 6 instances",
-                        "pair fingers 3": "built 8 instances", "core N1 fingers 3": "built 71 instances"}
+                        "pair fingers 3": "built 8 instances", "core N1 fingers 3": "built 71 instances",
+                        "ora RZ one segment": "built 19 instances"}
 
 
 # CONVERTER FROM HDL21'S NETLIST
@@ -338,6 +378,35 @@ def test_converter_refuses_a_bad_capacitor(case, old, new):
     assert text != HDL21_CAPACITOR, case
     with pytest.raises(CircuitError):
         plain_subckt(text, "core")
+
+
+HDL21_RESISTOR = """\
+.SUBCKT ora
++ a b c
+xRZ_1
++ a b c
++ sky130_fd_pr__res_xhigh_po_0p35
++ l='100' mult='1' m='1'
+.ENDS
+"""
+
+
+def test_converter_writes_a_resistor():
+    assert plain_subckt(HDL21_RESISTOR, "ora").splitlines()[1:] == [
+        ".subckt ora a b c", "XRZ_1 a b c sky130_fd_pr__res_xhigh_po_0p35 l=100", ".ends"]
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("a multiple", "mult='1'", "mult='2'"),
+    ("a width", "l='100'", "l='100' w='0.35'"),
+    ("two nodes", "+ a b c\n+ sky130", "+ a b\n+ sky130"),
+    ("no length", "l='100' ", ""),
+])
+def test_converter_refuses_a_bad_resistor(case, old, new):
+    text = HDL21_RESISTOR.replace(old, new, 1)
+    assert text != HDL21_RESISTOR, case
+    with pytest.raises(CircuitError):
+        plain_subckt(text, "ora")
 
 
 def test_converter_refuses_a_subcircuit_without_devices():

@@ -272,7 +272,7 @@ def test_read_columns_missing(tmp_path):
 
 # OPERATING POINT
 
-GOOD_STATE = {"vsn": 0.3, "vref": 0.6, "vsp": 0.9, "vip": 0.5, "vin": 0.5}
+GOOD_STATE = {"vsn": 0.3, "vref": 0.6, "vsp": 0.9, "vip": 0.5, "vin": 0.5, "iip": 0.6, "iin": 0.6}
 
 
 def test_good_state_passes():
@@ -296,12 +296,34 @@ def test_crossed_state_is_refused(node, value):
         run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
 
 
+@pytest.mark.parametrize("node, value", [("iip", 0.651), ("iip", 0.549), ("iin", 0.651), ("iin", 0.549)])
+def test_input_node_far_from_vref_is_refused(node, value):
+    with pytest.raises(BenchError, match=f"{node} is"):
+        run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
+
+
+@pytest.mark.parametrize("node, value", [("iip", 0.649), ("iip", 0.551), ("iin", 0.649), ("iin", 0.551)])
+def test_input_node_just_inside_passes(node, value):
+    run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
+
+
+@pytest.mark.parametrize("node", ["iip", "iin"])
+def test_state_without_an_input_node_is_refused(node):
+    state = dict(GOOD_STATE)
+    del state[node]
+    with pytest.raises(BenchError, match=f"no value of {node}"):
+        run.check_state(POINT, state)
+
+
 @pytest.mark.parametrize("node, value", [
     ("vsn", 0.599), ("vsn", 0.001), ("vref", 0.899), ("vref", 0.301), ("vsp", 1.199),
     ("vip", 0.0), ("vip", 0.001), ("vip", 1.2), ("vin", 0.0), ("vin", 1.199),
 ])
 def test_state_just_inside_passes(node, value):
-    run.check_state(POINT, dict(GOOD_STATE, **{node: value}))
+    state = dict(GOOD_STATE, **{node: value})
+    if node == "vref":
+        state.update(iip=value, iin=value)  # the input nodes follow vref
+    run.check_state(POINT, state)
 
 
 # HEADROOM
@@ -442,3 +464,165 @@ def test_points_outside_the_bench_are_refused():
     with pytest.raises(run.BenchError, match="none of the chosen points"):
         run.pick(run.all_points("op"), {("nokit", 27)})
     assert len(run.pick(run.all_points("op"), {("tt", 27)})) == 1
+
+
+# TOP CODE
+def test_top_code_displacement_by_hand():
+    # tt 27 C: Ut = 25.87 mV, ln 10 = 2.3026, kappa_s at 1 nA per square from design/devices.toml
+    import tomllib
+    rows = tomllib.loads((ROOT / "design" / "devices.toml").read_text())
+    kappa = {device: next(r["kappa_s_1na"] for r in rows[device] if r["l_um"] == 1.0 and r["corner"] == "tt"
+                          and r["temperature_c"] == 27) for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    n, p = run.top_code_displacement(run.Point("loop", "tt", 27))
+    assert n == pytest.approx(0.025865 * 2.302585 / kappa["nfet_01v8_lvt"], rel=1e-3)
+    assert p == pytest.approx(0.025865 * 2.302585 / kappa["pfet_01v8_lvt"], rel=1e-3)
+    assert p > n  # the pfet's kappa_s is the smaller
+
+
+def write_devices(tmp_path, text):
+    path = tmp_path / "devices.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("[[nfet_01v8_lvt]]\nl_um = 1.0\ncorner = \"tt\"\ntemperature_c = 27\n", "no single"),
+    ("[[nfet_01v8_lvt]]\nl_um = 1.0\ncorner = \"tt\"\ntemperature_c = 27\nkappa_s_1na = 1.2\n", "no single"),
+    ("[[nfet_01v8_lvt]]\nl_um = 1.0\ncorner = \"tt\"\ntemperature_c = 27\nkappa_s_1na = 0.8\n" * 2, "no single"),
+    ("[[nfet_01v8_lvt]\n", "cannot read"),
+])
+def test_bad_kappa_table_fails(tmp_path, text, reason):
+    with pytest.raises(BenchError, match=reason):
+        run.kappa_s("nfet_01v8_lvt", "tt", 27, write_devices(tmp_path, text))
+
+
+def test_missing_kappa_table_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        run.kappa_s("nfet_01v8_lvt", "tt", 27, tmp_path / "none.toml")
+
+
+# SETTLED NODESETS
+RAW = """Title: test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vip)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t0.0
+\t0.5
+\t-1e-6
+
+ 1\t1e-4
+\t0.75
+\t-2e-6
+
+"""
+
+
+def test_raw_end_reads_the_last_point(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW)
+    assert run.read_raw_end(path) == {"vip": 0.75}
+    assert run.nodeset_lines({"vip": 0.75, "xorap.n1": 1.0}) == ".nodeset v(vip)=0.75\n.nodeset v(xorap.n1)=1"
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("No. Points: 2", "No. Points: 3", "value lines"),
+    (" 1\t1e-4", " 7\t1e-4", "not numbered"),
+    ("\t0.75", "\tnan", "not a finite number"),
+    ("\t0.75", "\tx", "garbled values"),
+    ("Values:", "Data:", "not an ngspice ASCII raw file"),
+    ("\t1\tv(vip)\tvoltage", "\t1\tv(vip)\tcurrent", "no node voltages"),
+])
+def test_garbled_raw_fails(tmp_path, old, new, reason):
+    assert old in RAW
+    path = tmp_path / "settle.raw"
+    path.write_text(RAW.replace(old, new))
+    with pytest.raises(BenchError, match=reason):
+        run.read_raw_end(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run.read_raw_end(tmp_path / "settle.raw")
+
+
+# OP TABLE
+TABLE = "time v(vip) @m.xcore.xn1_1.msky130_fd_pr__nfet_01v8_lvt[id]\n0 0.5 1e-8\n1e-4 0.6 2e-8\n2e-4 0.7 3e-8\n"
+
+
+def test_values_at_take_the_last_sample_before_the_moment(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(TABLE)
+    table = run.read_table(path)
+    assert run.values_at(table, 1.5e-4) == {"v(vip)": 0.6, "@m.xcore.xn1_1.msky130_fd_pr__nfet_01v8_lvt[id]": 2e-8}
+    assert run.values_at(table, 2e-4)["v(vip)"] == 0.7
+    with pytest.raises(BenchError, match="not through"):
+        run.values_at(table, 2.1e-4)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("time v(vip)\n0 0.5\n", "fewer than two rows"),
+    ("time v(vip) v(vip)\n0 0.5 0.5\n1 0.5 0.5\n", "repeats"),
+    ("time v(vip)\n0 0.5 0.1\n1 0.5 0.2\n", "columns under"),
+    ("time v(vip)\n0 nan\n1 0.5\n", "NaN"),
+])
+def test_garbled_table_fails(tmp_path, text, reason):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        run.read_table(path)
+
+
+# ORA DEVICES
+def test_ora_devices_are_read_for_both_oras():
+    devices = run.read_core(ROOT / "netlist" / "ora.spice", "ora", ("xorap", "xoran")).devices
+    assert {d.owner for d in devices} == {"xorap", "xoran"}
+    assert len(devices) == 2 * 11
+    ma = next(d for d in devices if d.owner == "xoran" and d.group == "MA")
+    assert ma.internal == "m.xoran.xma_1.msky130_fd_pr__nfet_01v8_lvt" and ma.label == "xoran.xma_1"
+
+
+def test_ideal_ora_has_no_devices():
+    assert run.read_core(ROOT / "benches" / "core" / "ideal_ora.spice", "ora", ("xorap",), allow_empty=True).devices == []
+    with pytest.raises(BenchError, match="no kit transistors"):
+        run.read_core(ROOT / "benches" / "core" / "ideal_ora.spice", "ora", ("xorap",))
+
+
+def test_a_subcircuit_that_is_not_there_fails():
+    with pytest.raises(BenchError, match="no .subckt nokit"):
+        run.read_core(ROOT / "netlist" / "ora.spice", "nokit")
+
+
+# STEP AND ORA MISSES
+def step_results(*overshoots):
+    return {run.Point("step", corner, 27): ({"overshoot_pct": value}, 1.0)
+            for corner, value in zip(run.CORNERS, overshoots)}
+
+
+def test_step_overshoot_limit():
+    found = run.misses_step(step_results(20.0, 20.1))
+    assert len(found) == 1 and found[0].startswith("ss 27 C")
+
+
+def ora_op_results(offsets, current):
+    zero = {"input_offset": offsets, "ora_devices": {}, "ora_current": current}
+    return {run.Point("op", "tt", 27): ({"zero": zero}, 1.0)}
+
+
+@pytest.mark.parametrize("offsets", [(1.01e-3, 0.0), (0.0, -1.01e-3), (-1.01e-3, 0.5e-3)])
+def test_input_offset_just_past_the_limit_is_a_miss(offsets):
+    assert any("mV from vref" in miss for miss in run.misses_ora_op(ora_op_results(offsets, 0.3e-6)))
+
+
+def test_input_offset_and_current_inside_pass():
+    assert run.misses_ora_op(ora_op_results((0.99e-3, -0.99e-3), 0.399e-6)) == []
+
+
+def test_ora_current_just_past_the_limit_is_a_miss():
+    assert any("ORAs draw" in miss for miss in run.misses_ora_op(ora_op_results((0.0, 0.0), 0.401e-6)))

@@ -179,3 +179,32 @@ def test_command_writes_the_file(tmp_path):
     out = tmp_path / "design" / "sizes.toml"
     assert sizes.main(["--out", str(out)]) == 0
     assert out.read_text() == (ROOT / "design" / "sizes.toml").read_text()
+
+
+# ORA
+def test_ora_current_by_hand():
+    # MT is 2/4 against BN at 2/2, half of Iq_ref, and MN five BN copies: (0.5 + 5) x 30 nA per ORA
+    core = sizes.core_sizes()
+    assert sizes.ora_current(sizes.ora_sizes(core), core, 30) == pytest.approx(165)
+    assert "Both ORAs draw 330 nA" in sizes.sizes_text()
+
+
+def test_ora_current_limit():
+    core = sizes.core_sizes()
+    ora = sizes.ora_sizes(core)
+    # 2 x (0.5 + 5) x 36.36 nA = 399.96 nA is taken, 36.37 nA gives 400.07 nA and is refused
+    sizes.check(core, 36.36, {key: 4 * value for key, value in currents().items()}, ora)
+    with pytest.raises(SizingError, match="ORAs draw"):
+        sizes.check(core, 36.37, {key: 4 * value for key, value in currents().items()}, ora)
+
+
+def test_series_squares():
+    assert sizes.squares(sizes.Size(sizes.NFET, 2.0, 2.0, 2, "test", series=True)) == pytest.approx(0.5)
+    assert sizes.squares(sizes.Size(sizes.NFET, 2.0, 2.0, 2, "test")) == pytest.approx(2.0)
+
+
+def test_ora_table_in_the_file():
+    table = tomllib.loads(sizes.sizes_text())["ora"]
+    assert table["RZ"]["connection"] == "series" and table["RZ"]["device"] == "res_xhigh_po_0p35"
+    assert table["MB"] == dict(table["MA"], role=table["MB"]["role"])
+    assert "connection" not in table["CC"]

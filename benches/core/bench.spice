@@ -1,37 +1,28 @@
 * BENCH ELEMENTS AROUND THE CORE
 * Everything here is ideal and stands in for a part that is designed elsewhere.
 
-* ORA of high gain: two proportional-integral stages in cascade, so the gain is high at
-* 1 kHz while the loop through the input node, one integrator, keeps its margin above the
-* zeros. The diodes stop the integrators winding up while vdd ramps.
-.subckt ora in ref out vdd vss
-gfirst vss first in ref 1u
-rfirst first firstzero 500k
-cfirst firstzero vss 1p
-rfirstleak first vss 1e9
-gsecond vss second first vss 1u
-rsecond second secondzero 500k
-csecond secondzero vss 1p
-rsecondleak second vss 1e9
-dfirsthigh first vdd dclamp
-dfirstlow vss first dclamp
-dsecondhigh second vdd dclamp
-dsecondlow vss second dclamp
-* the output stays within the supply, as a real ORA's would
-bout out vss v = min(max(v(second, vss), 0), v(vdd, vss))
-.model dclamp d is=1e-15
-.ends ora
+xcore vdd 0 iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vgn vgp vref iqref iqrefp core
 
-xcore vdd 0 iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vref iqref iqrefp core
-xorap iip vref oraip vdd 0 ora
-xoran iin vref orain vdd 0 ora
+* COMPRESSOR SOURCES
+* At code 0 the compressor sources sit on the rails. At the top code the gain buffers move
+* them by Vgain/kappa, which these sources stand in for.
+vdispn vgn vsn dc {displace_n}
+vdispp vsp vgp dc {displace_p}
+
+* ORAS
+* The subcircuit ora comes from the file that run.py includes (--ora). iqref is the gate of
+* the core's Iq_ref bias diode, from which the ORA mirrors its bias.
+xorap senseip vref vip vdd 0 iqref ora
+xoran sensein vref vin vdd 0 iqref ora
 
 * LOOP PROBES
-* Zero sources between each ORA and its gate node, where the loop bench injects.
-vprobeip vip oraip dc 0
-iprobeip 0 oraip dc 0
-vprobein vin orain dc 0
-iprobein 0 orain dc 0
+* Zero sources between each input node and its ORA, where the loop bench injects. Every path
+* from the input node into the ORA, its input gate and any capacitor to the input node, lies
+* behind the break, so the loop gain holds all of the ORA's feedback.
+vprobeip senseip iip dc 0
+iprobeip 0 iip dc 0
+vprobein sensein iin dc 0
+iprobein 0 iin dc 0
 
 * INPUT CURRENTS
 * One drive voltage sets both inputs in antiphase, 1 V for 1 uA.

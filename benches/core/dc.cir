@@ -3,7 +3,9 @@ logamp core differential transfer at $corner $temperature C
 .temp $temperature
 .options gmin=1e-15 reltol=1e-5 abstol=1e-15 method=gear
 .include $core
+.include $ora
 .param iq_ref=$iq_ref drain_offset_n=$drain_offset_n drain_offset_p=$drain_offset_p
++ displace_n=$displace_n displace_p=$displace_p
 .include $bench
 
 * The sweep is a slow triangle in time, because a DC sweep of this netlist needs gmin
@@ -23,7 +25,7 @@ print real(small) imag(small) > ${tag}_ac.txt
 tran 1u 4m 0 1u
 let iop = -i(vn4) + i(vn6) + i(vp6) - i(vp4)
 let ion = -i(vn5) + i(vn3) + i(vp3) - i(vp5)
-wrdata ${tag}_dc.txt v(drive) iop ion v(vsp) v(vsn) v(vref) v(vip) v(vin)
+wrdata ${tag}_dc.txt v(drive) iop ion v(vsp) v(vsn) v(vref) v(vip) v(vin) v(iip) v(iin)
 quit
 .endc
 .end

@@ -12,18 +12,20 @@ import string
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from rastermatch.checks import CheckError, fft
+from rastermatch.checks import CheckError, fft, step
 from rastermatch.kit import model_library as kit_library
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BUILD = ROOT / "build" / "core"
 CORE = ROOT / "netlist" / "core.spice"  # written by rastermatch.circuits from design/sizes.toml
+ORA = ROOT / "netlist" / "ora.spice"  # written by rastermatch.circuits; benches/core/ideal_ora.spice for the study
 STUDY = ""
 BENCH = HERE / "bench.spice"
 
@@ -43,6 +45,18 @@ IQ_RATIO_HIGH = 2.0
 THD_LIMIT_PCT = 0.1
 PHASE_MARGIN_MIN = 45.0
 OWN_CURRENT_MAX = 0.3e-6
+ORA_CURRENT_MAX = 0.4e-6  # both ORAs at tt 27 C
+INPUT_OFFSET_MAX = 1e-3  # input node from vref at zero input
+FALSE_INPUT_OFFSET = 0.05  # an input node this far from vref is a false operating point
+STEP_OVERSHOOT_MAX_PCT = 20.0
+STEP_CURRENT = 10e-9
+
+# TOP CODE
+# The compressor sources move by Vgain/kappa_s, so that the compressor carries Iq/G. G is the
+# 20 dB gain span of the specification, and kappa_s that of design/devices.toml at 1 nA per square.
+TOP_CODE_GAIN = 10.0
+DEVICES_TOML = ROOT / "design" / "devices.toml"
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
 THD_POINTS = {(corner, 27) for corner in CORNERS} | {("fs", 85), ("ss", -20)}
 
 
@@ -62,6 +76,7 @@ class Device:
     body: str
     width: float
     length: float
+    owner: str = "xcore"
 
     @property
     def group(self):
@@ -69,7 +84,11 @@ class Device:
 
     @property
     def internal(self):
-        return f"m.xcore.{self.instance}.msky130_fd_pr__{self.model}"
+        return f"m.{self.owner}.{self.instance}.msky130_fd_pr__{self.model}"
+
+    @property
+    def label(self):
+        return self.instance if self.owner == "xcore" else f"{self.owner}.{self.instance}"
 
 
 @dataclass
@@ -78,27 +97,39 @@ class Core:
     devices: list = field(default_factory=list)
 
 
-def read_core(path=None):
+def read_core(path=None, subckt="core", owners=("xcore",), allow_empty=False):
+    """Ports and kit transistors of one subcircuit, once for each instance of it in the bench."""
     path = path or CORE
     ports = None
+    inside = False
     devices = []
     for raw in path.read_text().splitlines():
         line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == "core":
-            ports = words[2:]
-        elif words[0].lower().startswith("x") and "fet_01v8" in line:
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x") and "fet_01v8" in line:
             model = next(w for w in words if w.startswith("sky130_fd_pr__"))
             parameters = dict(w.split("=") for w in words if "=" in w)
-            devices.append(Device(words[0].lower(), model.removeprefix("sky130_fd_pr__"), *words[1:5],
-                                  float(parameters["w"]), float(parameters["l"])))
+            for owner in owners:
+                devices.append(Device(words[0].lower(), model.removeprefix("sky130_fd_pr__"), *words[1:5],
+                                      float(parameters["w"]), float(parameters["l"]), owner))
     if ports is None:
-        raise BenchError(f"{path} has no .subckt core line")
-    if not devices:
+        raise BenchError(f"{path} has no .subckt {subckt} line")
+    if not devices and not allow_empty:
         raise BenchError(f"{path} has no kit transistors")
     return Core(ports, devices)
+
+
+def read_oras():
+    """The transistors of both ORAs; none where the bench's ideal ORA stands in."""
+    return read_core(ORA, "ora", ("xorap", "xoran"), allow_empty=True).devices
 
 
 def check_bench_ports(core):
@@ -135,13 +166,13 @@ def model_library():
     return kit_library(BenchError)
 
 
-def write_deck(point, folder, template, values):
+def write_deck(point, folder, template, values, name=None):
     values = dict(values)
     core = values.pop("core", CORE)
     text = string.Template((HERE / template).read_text()).substitute(
         library=model_library(), corner=point.corner, temperature=point.temperature,
-        core=core, bench=BENCH, tag=point.tag, **values)
-    deck = folder / f"{point.tag}.cir"
+        core=core, ora=ORA, bench=BENCH, tag=point.tag, **values)
+    deck = folder / (name or f"{point.tag}.cir")
     deck.write_text(text)
     return deck
 
@@ -243,6 +274,13 @@ def check_state(point, nodes, state="zero input"):
     if not (0 < v["vsn"] < v["vref"] < v["vsp"] < 1.2) or not all(0 <= v[n] <= 1.2 for n in ("vip", "vin")):
         raise BenchError(f"{point.label}: false operating point at {state} (" +
                          ", ".join(f"{n} = {x:.3f} V" for n, x in v.items()) + ")")
+    # an input node far from vref means the ORA lost its loop, whatever the rails say
+    for node in ("iip", "iin"):
+        if node not in nodes:
+            raise BenchError(f"{point.label}: no value of {node} at {state}")
+        if abs(nodes[node] - v["vref"]) > FALSE_INPUT_OFFSET:
+            raise BenchError(f"{point.label}: false operating point at {state} ({node} is "
+                             f"{(nodes[node] - v['vref']) * 1e3:.0f} mV from vref)")
 
 
 def group_current(devices, values, group):
@@ -254,22 +292,22 @@ def group_current(devices, values, group):
 
 def device_headroom(core, devices):
     """|Vds| and |Vds| - |Vdsat| of every device."""
-    return {d.instance: (abs(devices[f"@{d.internal}[vds]".lower()]),
-                         abs(devices[f"@{d.internal}[vds]".lower()]) - abs(devices[f"@{d.internal}[vdsat]".lower()]))
+    return {d.label: (abs(devices[f"@{d.internal}[vds]".lower()]),
+                      abs(devices[f"@{d.internal}[vds]".lower()]) - abs(devices[f"@{d.internal}[vdsat]".lower()]))
             for d in core.devices}
 
 
 def headroom(core, devices):
-    """Smallest |Vds| and smallest |Vds| - |Vdsat| over the core's devices that are not diodes."""
+    """Smallest |Vds| and smallest |Vds| - |Vdsat| over the devices that are not diodes."""
     rows = []
     for device in core.devices:
         if device.drain == device.gate:
             continue
         vds = abs(devices[f"@{device.internal}[vds]".lower()])
         vdsat = abs(devices[f"@{device.internal}[vdsat]".lower()])
-        rows.append((vds, vds - vdsat, device.instance))
+        rows.append((vds, vds - vdsat, device.label))
     if not rows:
-        raise BenchError("the core has no device that is not a diode")
+        raise BenchError("no device that is not a diode")
     least_vds = min(rows)
     least_margin = min(rows, key=lambda row: row[1])
     return least_vds, least_margin
@@ -283,21 +321,69 @@ def mean_over(time_axis, signal, start):
 # BENCHES
 
 def common_values(**extra):
-    values = {"iq_ref": f"{IQ_REF:g}", "drain_offset_n": "0", "drain_offset_p": "0"}
+    values = {"iq_ref": f"{IQ_REF:g}", "drain_offset_n": "0", "drain_offset_p": "0", "displace_n": "0",
+              "displace_p": "0"}
     values.update(extra)
     return values
 
 
+OP_RAMP = 100e-6
+OP_HOLD = 200e-6
+OP_STEP = 1e-6
+OP_NODES = ("vsn", "vsp", "vref", "vip", "vin", "iip", "iin")
+
+
+def read_table(path):
+    """Every column of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    if not path.is_file():
+        raise BenchError(f"ngspice output {path.name} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds fewer than two rows")
+    header = [name.lower() for name in lines[0].split()]
+    if len(set(header)) != len(header):
+        raise BenchError(f"{path.name}: a column name repeats")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.shape[1] != len(header):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds NaN or inf")
+    return {name: data[:, k] for k, name in enumerate(header)}
+
+
+def values_at(table, moment):
+    """Every column at the last sample at or before the moment."""
+    time_axis = table.get("time")
+    if time_axis is None:
+        raise BenchError("the table has no time column")
+    if not time_axis[0] <= moment <= time_axis[-1] * (1 + 1e-6):
+        raise BenchError(f"the table runs from {time_axis[0]:g} to {time_axis[-1]:g} s, not through {moment:g} s")
+    k = int(np.searchsorted(time_axis, moment * (1 + 1e-9), side="right")) - 1
+    return {name: float(column[k]) for name, column in table.items() if name != "time"}
+
+
 def op_bench(point, folder, core):
-    vectors = device_vectors(core)
-    values = common_values(**{f"{state}_device_prints": print_lines(vectors, f"{point.tag}_{state}_devices.txt")
-                              for state in ("zero", "plus", "minus")})
+    oras = Core(["in"], read_oras())
+    vectors = device_vectors(core) + device_vectors(oras)
+    moments = {"plus": OP_RAMP + OP_HOLD, "minus": 3 * OP_RAMP + 2 * OP_HOLD}
+    values = common_values(zero_device_prints=print_lines(vectors, f"{point.tag}_zero_devices.txt"),
+                           saved=" ".join([f"v({node})" for node in OP_NODES] + vectors), ramp=f"{OP_RAMP:g}",
+                           plus_end=f"{moments['plus']:g}", swing_end=f"{moments['plus'] + 2 * OP_RAMP:g}",
+                           minus_end=f"{moments['minus']:g}", tstep=f"{OP_STEP:g}")
     run_ngspice(point, folder, write_deck(point, folder, "op.cir", values))
+    table = read_table(folder / f"{point.tag}_tran.txt")
+    states = {"zero": (read_scalars(folder / f"{point.tag}_zero_nodes.txt"),
+                       read_scalars(folder / f"{point.tag}_zero_devices.txt"))}
+    for state, moment in moments.items():
+        sample = values_at(table, moment)
+        states[state] = ({node: sample[f"v({node})"] for node in OP_NODES}, sample)
     figures = {}
     for state in ("zero", "plus", "minus"):
-        nodes = read_scalars(folder / f"{point.tag}_{state}_nodes.txt")
+        nodes, devices = states[state]
         check_state(point, nodes, state)
-        devices = read_scalars(folder / f"{point.tag}_{state}_devices.txt")
         (vds, _, vds_device), (_, margin, margin_device) = headroom(core, devices)
         figures[state] = {
             "vsn": nodes["vsn"], "vsp": nodes["vsp"], "vref": nodes["vref"],
@@ -309,7 +395,13 @@ def op_bench(point, folder, core):
             "i_p1": group_current(core.devices, devices, "P1"),
             "i_pass_p": group_current(core.devices, devices, "PS"),
             "i_pass_n": group_current(core.devices, devices, "NS"),
+            "input_offset": (nodes["iip"] - nodes["vref"], nodes["iin"] - nodes["vref"]),
         }
+        if oras.devices:
+            (vds, _, vds_device), (_, margin, margin_device) = headroom(oras, devices)
+            figures[state].update({"ora_least_vds": vds, "ora_least_vds_device": vds_device,
+                                   "ora_least_margin": margin, "ora_least_margin_device": margin_device,
+                                   "ora_devices": device_headroom(oras, devices)})
         if state == "zero":
             figures[state].update({
                 "iq_ratio": figures[state]["i_n1"] / IQ_REF,
@@ -321,6 +413,8 @@ def op_bench(point, folder, core):
                 "bias": sum(group_current(core.devices, devices, g) for g in ("BN", "BP")),
                 "off_rail": nodes["voffrail#branch"], "off_vdd": nodes["voffvdd#branch"],
             })
+            if oras.devices:
+                figures[state]["ora_current"] = sum(group_current(oras.devices, devices, g) for g in ("MT", "MN"))
     return figures
 
 
@@ -328,10 +422,10 @@ def dc_bench(point, folder, core):
     run_ngspice(point, folder, write_deck(point, folder, "dc.cir", common_values()))
     small = read_scalars(folder / f"{point.tag}_ac.txt")
     columns = read_columns(folder / f"{point.tag}_dc.txt",
-                           ["drive", "iop", "ion", "vsp", "vsn", "vref", "vip", "vin"])
+                           ["drive", "iop", "ion", "vsp", "vsn", "vref", "vip", "vin", "iip", "iin"])
     time_axis = columns["x"]
     for k in (0, int(np.argmax(columns["drive"])), int(np.argmin(columns["drive"]))):
-        check_state(point, {name: columns[name][k] for name in ("vsn", "vref", "vsp", "vip", "vin")},
+        check_state(point, {name: columns[name][k] for name in ("vsn", "vref", "vsp", "vip", "vin", "iip", "iin")},
                     f"{2 * columns['drive'][k]:+.2f} uA differential input")
     if time_axis[-1] < 4e-3 * 0.999:
         raise BenchError(f"{point.label}: the sweep stopped at {time_axis[-1]:g} s")
@@ -360,7 +454,7 @@ def dc_bench(point, folder, core):
 def thd_bench(point, folder, core, drain_offset_n=0.0, drain_offset_p=0.0):
     members = [d for d in core.devices if d.group == "N1"]
     vectors = [f"@{d.internal}[id]" for d in members] + ["v(vsp)", "v(vsn)", "v(vref)", "v(vip)", "v(vin)",
-                                                         "v(xcore.xp)", "v(xcore.xn)"]
+                                                         "v(xcore.xp)", "v(xcore.xn)", "v(iip)", "v(iin)"]
     values = common_values(
         drain_offset_n=f"{drain_offset_n:g}", drain_offset_p=f"{drain_offset_p:g}",
         op_prints=print_lines(vectors, f"{point.tag}_op.txt"), frequency=f"{FREQUENCY:g}",
@@ -404,11 +498,12 @@ RAMP_STOP = 1e-3
 def ramp_bench(point, folder, core):
     members = [d for d in core.devices if d.group == "N1"]
     currents = [f"@{d.internal}[id]" for d in members]
-    nodes = ["v(vsp)", "v(vsn)", "v(vref)", "v(vip)", "v(vin)", "v(xcore.xp)", "v(xcore.xn)"]
+    nodes = ["v(vsp)", "v(vsn)", "v(vref)", "v(vip)", "v(vin)", "v(xcore.xp)", "v(xcore.xn)", "v(iip)", "v(iin)"]
     values = common_values(vectors=" ".join(currents + nodes), rise=f"{RAMP_RISE:g}", stop=f"{RAMP_STOP:g}",
                            step="0.5u", op_prints=print_lines(currents + nodes, f"{point.tag}_op.txt"))
     run_ngspice(point, folder, write_deck(point, folder, "ramp.cir", values))
-    names = ["vdd"] + [f"n1_{k}" for k in range(len(members))] + ["vsp", "vsn", "vref", "vip", "vin", "xp", "xn"]
+    names = ["vdd"] + [f"n1_{k}" for k in range(len(members))] + ["vsp", "vsn", "vref", "vip", "vin", "xp", "xn",
+                                                                  "iip", "iin"]
     columns = read_columns(folder / f"{point.tag}_tran.txt", names)
     operating = read_scalars(folder / f"{point.tag}_op.txt")
     check_state(point, {name[2:-1]: value for name, value in operating.items() if name.startswith("v(")},
@@ -416,7 +511,7 @@ def ramp_bench(point, folder, core):
     time_axis = columns["x"]
     if time_axis[-1] < RAMP_STOP * 0.999:
         raise BenchError(f"{point.label}: the ramp stopped at {time_axis[-1]:g} s")
-    check_state(point, {name: columns[name][-1] for name in ("vsn", "vref", "vsp", "vip", "vin")},
+    check_state(point, {name: columns[name][-1] for name in ("vsn", "vref", "vsp", "vip", "vin", "iip", "iin")},
                 "the end of the ramp")
     if abs(columns["vdd"][0]) > 1e-9:
         raise BenchError(f"{point.label}: the ramp did not start from 0 V")
@@ -444,7 +539,7 @@ def ramp_bench(point, folder, core):
 LOOPS = {
     "vsp regulator": ("v.xcore.vprobep", "i.xcore.iprobep", "xcore.xp", "xcore.xpf"),
     "vsn regulator": ("v.xcore.vproben", "i.xcore.iproben", "xcore.xn", "xcore.xnf"),
-    "ORA": ("vprobeip", "iprobeip", "oraip", "vip"),
+    "ORA": ("vprobeip", "iprobeip", "iip", "senseip"),
 }
 BREAKS = {"xpa_": ("xp", "xpf"), "xna_": ("xn", "xnf")}
 
@@ -551,19 +646,128 @@ def margins(frequency, gain):
             "gain_margin_db": gain_margin}
 
 
-def loop_bench(point, folder, core, load=0.0, drive=0.0, loops=("vsp regulator", "vsn regulator", "ORA")):
-    values = common_values(core=broken_core(folder), load=f"{load:g}", drive=f"{drive:g}",
-                           injections=injections(point.tag, loops))
+SETTLE_RAMP = 100e-6
+SETTLE_STOP = 400e-6
+SETTLE_STEP = 1e-6
+
+
+def read_raw_end(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    if not path.is_file():
+        raise BenchError(f"ngspice output {path.name} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path.name} is not an ngspice ASCII raw file") from None
+    variables = [line.split() for line in lines[start:start + count]]
+    if points < 1 or len(variables) != count or any(len(v) < 3 for v in variables):
+        raise BenchError(f"{path.name}: garbled variable list")
+    block = [line for line in lines[values_at:] if line.strip()]
+    if len(block) != points * count:
+        raise BenchError(f"{path.name}: {len(block)} value lines where {points * count} were expected")
+    if block[(points - 1) * count].split()[:1] != [str(points - 1)]:
+        raise BenchError(f"{path.name}: the last point is not numbered {points - 1}")
+    last = block[(points - 1) * count:points * count]
+    try:
+        numbers = [float(last[0].split()[1])] + [float(line.split()[0]) for line in last[1:]]
+    except (ValueError, IndexError):
+        raise BenchError(f"{path.name}: garbled values at the last point") from None
+    if not all(math.isfinite(x) for x in numbers):
+        raise BenchError(f"{path.name}: a value that is not a finite number")
+    nodes = {}
+    for (_, name, kind, *_), value in zip(variables, numbers):
+        if kind == "voltage":
+            name = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+            nodes[name.lower()] = value
+    if not nodes:
+        raise BenchError(f"{path.name} holds no node voltages")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
+
+
+def kappa_s(device, corner, temperature, path=None):
+    """kappa_s at 1 nA per square and L = 1 um from the characterisation."""
+    path = path or DEVICES_TOML
+    try:
+        rows = tomllib.loads(path.read_text()).get(device, [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {path.name}: {error}") from None
+    found = [row.get("kappa_s_1na") for row in rows if isinstance(row, dict) and row.get("l_um") == 1.0
+             and row.get("corner") == corner and row.get("temperature_c") == temperature]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)) \
+            or not 0 < found[0] <= 1:
+        raise BenchError(f"{path.name} has no single kappa_s_1na for {device} at {corner} {temperature} C")
+    return float(found[0])
+
+
+def top_code_displacement(point, path=None):
+    """Source displacements (V) of the NMOS and PMOS compressor devices at the top code."""
+    thermal = BOLTZMANN_OVER_CHARGE * (point.temperature + 273.15)
+    vgain = thermal * math.log(TOP_CODE_GAIN)
+    return (vgain / kappa_s("nfet_01v8_lvt", point.corner, point.temperature, path),
+            vgain / kappa_s("pfet_01v8_lvt", point.corner, point.temperature, path))
+
+
+def loop_bench(point, folder, core, load=0.0, drive=0.0, loops=("vsp regulator", "vsn regulator", "ORA"),
+               top_code=False):
+    n1 = [d for d in core.devices if d.group == "N1"]
+    displace_n, displace_p = top_code_displacement(point) if top_code else (0.0, 0.0)
+    core_file = broken_core(folder)
+    settled = dict(core=core_file, load=f"{load:g}", drive=f"{drive:g}", displace_n=f"{displace_n:.6g}",
+                   displace_p=f"{displace_p:.6g}", ramp=f"{SETTLE_RAMP:g}", stop=f"{SETTLE_STOP:g}",
+                   tstep=f"{SETTLE_STEP:g}")
+    run_ngspice(point, folder, write_deck(point, folder, "settle.cir", common_values(**settled),
+                                          f"{point.tag}_settle.cir"))
+    nodesets = nodeset_lines(read_raw_end(folder / f"{point.tag}_settle.raw"))
+    values = common_values(core=core_file, load=f"{load:g}", drive=f"{drive:g}", nodesets=nodesets,
+                           injections=injections(point.tag, loops), displace_n=f"{displace_n:.6g}",
+                           displace_p=f"{displace_p:.6g}",
+                           n1_prints=print_lines([f"@{d.internal}[id]" for d in n1], f"{point.tag}_n1.txt"))
     run_ngspice(point, folder, write_deck(point, folder, "loop.cir", values))
     operating = read_scalars(folder / f"{point.tag}_op.txt")
     check_state(point, {name[2:-1]: value for name, value in operating.items()}, point.variant)
-    figures = {}
+    figures = {"iq_ratio": sum(read_scalars(folder / f"{point.tag}_n1.txt").values()) / IQ_REF}
     for name in loops:
         stem = f"{point.tag}_{name.split()[0].lower()}"
         frequency, voltage_run = read_complex(folder / f"{stem}_v.txt", 3)
         _, current_run = read_complex(folder / f"{stem}_i.txt", 3)
         figures[name] = margins(frequency, double_injection(frequency, voltage_run, current_run))
     return figures
+
+
+STEP_TIME = 20e-6
+STEP_STOP = 120e-6
+STEP_RESOLUTION = 20e-9
+
+
+def step_bench(point, folder, core):
+    n1 = [f"@{d.internal}[id]" for d in core.devices if d.group == "N1"]
+    p1 = [f"@{d.internal}[id]" for d in core.devices if d.group == "P1"]
+    if not n1 or not p1:
+        raise BenchError("the core has no N1 or no P1")
+    # the compressor's current out of the input node, N1 sinking and P1 sourcing
+    icomp = " + ".join(n1) + " - " + " - ".join(p1)
+    values = common_values(step_current=f"{STEP_CURRENT:g}", step_time=f"{STEP_TIME:g}", tstep=f"{STEP_RESOLUTION:g}",
+                           tstop=f"{STEP_STOP:g}", n1_vectors=" ".join(n1), p1_vectors=" ".join(p1), icomp=icomp)
+    run_ngspice(point, folder, write_deck(point, folder, "step.cir", values))
+    operating = read_scalars(folder / f"{point.tag}_op.txt")
+    check_state(point, {name[2:-1]: value for name, value in operating.items()})
+    try:
+        waves = step.read_wrdata(folder / f"{point.tag}_step.txt", ("icomp", "v(vip)", "v(iip)"))
+        current = step.step_response(waves["time"], waves["icomp"], STEP_TIME)
+        gate = step.step_response(waves["time"], waves["v(vip)"], STEP_TIME)
+    except CheckError as error:
+        raise BenchError(f"{point.label}: {error}") from None
+    return {"overshoot_pct": current.overshoot_pct, "settling_time": current.settling_time,
+            "change": current.change, "gate_change": gate.change, "gate_overshoot_pct": gate.overshoot_pct,
+            "input_excursion": float(np.max(np.abs(waves["v(iip)"] - waves["v(iip)"][0])))}
 
 
 # DISPATCH
@@ -671,7 +875,7 @@ def report_op(results):
                 entry["margin"] = min(entry["margin"], (margin, where))
     device_rows = [[group, f"{entry['vds'][0] * 1e3:.0f}", entry["vds"][1], f"{entry['margin'][0] * 1e3:.0f}",
                     entry["margin"][1]] for group, entry in groups.items()]
-    text = ["Quiescent point (zero input)", table(
+    text = report_ora_op(results) + ["Quiescent point (zero input)", table(
         ["corner", "T (C)", "I(N1)/Iq_ref", "vsn (V)", "vsp (V)", "rail midpoint (V)", "vref (V)", "vip (V)",
          "stack error (mV)", "replica (nA)", "vref divider (nA)", "regulators' own (nA)"], quiescent),
         "", "Smallest Vds and smallest Vds - Vdsat over core and regulator devices, as magnitudes (mV)", table(
@@ -683,6 +887,37 @@ def report_op(results):
         "", "Smallest Vds and Vds - Vdsat of each device over every corner, temperature and input, as magnitudes",
         table(["device", "Vds (mV)", "where", "Vds - Vdsat (mV)", "where"], device_rows)]
     return "\n".join(text)
+
+
+def report_ora_op(results):
+    """The ORA's tables of the op bench: input node offsets, headroom and current."""
+    rows, groups = [], {}
+    for point, (figures, _) in ordered(results):
+        if isinstance(figures, Exception) or "ora_devices" not in figures["zero"]:
+            continue
+        zero, plus, minus = figures["zero"], figures["plus"], figures["minus"]
+        offsets = [max(abs(x) for x in state["input_offset"]) for state in (zero, plus, minus)]
+        rows.append([point.corner, point.temperature] + [f"{x * 1e3:.3f}" for x in offsets] + [
+            f"{milli(state['ora_least_vds'])} ({state['ora_least_vds_device']})" for state in (zero, plus, minus)] + [
+            f"{milli(state['ora_least_margin'])} ({state['ora_least_margin_device']})"
+            for state in (zero, plus, minus)] + [nano(zero["ora_current"])])
+        for state in ("zero", "plus", "minus"):
+            for label, (vds, margin) in figures[state]["ora_devices"].items():
+                group = label.split(".")[-1].split("_")[0][1:].upper()
+                where = f"{point.corner} {point.temperature} C, {STATE_NAMES[state]}, {label.split('.')[0]}"
+                entry = groups.setdefault(group, {"vds": (math.inf, ""), "margin": (math.inf, "")})
+                entry["vds"] = min(entry["vds"], (vds, where))
+                entry["margin"] = min(entry["margin"], (margin, where))
+    if not rows:
+        return ["The ORAs are the bench's ideal amplifier in this run.", ""]
+    device_rows = [[group, f"{entry['vds'][0] * 1e3:.0f}", entry["vds"][1], f"{entry['margin'][0] * 1e3:.0f}",
+                    entry["margin"][1]] for group, entry in groups.items()]
+    return ["ORAs: largest input node offset from vref (mV), smallest Vds and Vds - Vdsat over their devices that "
+            "are not diodes (mV), and the current of both", table(
+        ["corner", "T (C)", "offset at 0", "offset at +1 uA", "offset at -1 uA", "Vds at 0", "Vds at +1 uA",
+         "Vds at -1 uA", "margin at 0", "margin at +1 uA", "margin at -1 uA", "both ORAs (nA)"], rows),
+        "", "Smallest Vds and Vds - Vdsat of each ORA device over every corner, temperature, input and ORA, "
+            "as magnitudes", table(["device", "Vds (mV)", "where", "Vds - Vdsat (mV)", "where"], device_rows), ""]
 
 
 def report_dc(results):
@@ -729,6 +964,7 @@ def report_ramp(results):
 
 
 def report_loop(results):
+    ora_rows = []
     points = {}
     for point, (figures, _) in ordered(results):
         if isinstance(figures, Exception):
@@ -743,12 +979,34 @@ def report_loop(results):
                 loop = conditions.get(condition, {}).get(name)
                 row += [f"{loop['phase_margin']:.0f} / {loop['gain_margin_db']:.1f} / {loop['unity_hz'] / 1e3:.0f}"
                         if loop else "not run"]
-        ora = [c["ORA"]["phase_margin"] for c in conditions.values() if "ORA" in c]
-        row.append(f"{min(ora):.0f}" if len(ora) == len(LOOP_CONDITIONS) else "not run")
         rows.append(row)
-    return table(["corner", "T (C)", "vsp, no load", "vsp, 2 uA load", "vsn, no load", "vsn, 2 uA load",
-                  "bench ORA, least phase margin (deg)"], rows) + (
-        "\n\nRegulator entries are phase margin (deg) / gain margin (dB) / unity-gain frequency (kHz).")
+        ora_row = [corner, temperature]
+        for condition in ORA_CONDITIONS:
+            loop = conditions.get(condition, {}).get("ORA")
+            ora_row += [f"{loop['phase_margin']:.0f} / {loop['unity_hz'] / 1e3:.0f}" if loop else "not run"]
+        top = conditions.get("top code")
+        ora_row.append(f"{top['iq_ratio']:.3f}" if top else "not run")
+        ora_rows.append(ora_row)
+    return table(["corner", "T (C)", "vsp, no load", "vsp, 2 uA load", "vsn, no load", "vsn, 2 uA load"], rows) + (
+        "\n\nRegulator entries are phase margin (deg) / gain margin (dB) / unity-gain frequency (kHz).\n\n") + table(
+        ["corner", "T (C)", "ORA, zero input", "ORA, +1 uA", "ORA, -1 uA", "ORA, top code at zero input",
+         "I(N1)/Iq_ref at the top code"], ora_rows) + (
+        f"\n\nORA entries are phase margin (deg) / unity-gain frequency (kHz). At the top code the compressor "
+        f"sources are moved by Ut ln({TOP_CODE_GAIN:g}) / kappa_s.")
+
+
+def report_step(results):
+    rows = []
+    for point, (figures, _) in ordered(results):
+        if isinstance(figures, Exception):
+            continue
+        rows.append([point.corner, point.temperature, f"{figures['change'] * 1e9:.2f}",
+                     f"{figures['overshoot_pct']:.1f}", f"{figures['settling_time'] * 1e6:.2f}",
+                     f"{figures['gate_change'] * 1e3:.2f}", f"{figures['input_excursion'] * 1e3:.2f}"])
+    return table(["corner", "T (C)", "compressor current step (nA)", "overshoot (%)", "2 % settling (us)",
+                  "vip step (mV)", "largest input node excursion (mV)"], rows) + (
+        f"\n\nA {STEP_CURRENT * 1e9:g} nA step into iip from the quiescent point at code 0. Overshoot and settling "
+        "are read from the compressor current I(N1) - I(P1).")
 
 
 def report_drain(results):
@@ -767,7 +1025,6 @@ def save(name, results, text, command, misses=()):
     BUILD.mkdir(parents=True, exist_ok=True)
     if STUDY:
         name = f"{name}_{STUDY}"
-        command = f"{command} --core benches/core/{STUDY}.spice"
     data = {point.tag: (str(value) if isinstance(value, Exception) else value)
             for point, (value, _) in results.items()}
     (BUILD / f"{name}.json").write_text(json.dumps(data, indent=1, default=float))
@@ -802,6 +1059,20 @@ def misses_op(results):
         found += iq_misses(point, figures["zero"]["iq_ratio"], "at zero input")
         if (point.corner, point.temperature) == ("tt", 27) and figures["zero"]["own"] > OWN_CURRENT_MAX:
             found.append(f"{point.label}: the regulators draw {figures['zero']['own'] * 1e9:.0f} nA of their own")
+    return found + misses_ora_op(results)
+
+
+def misses_ora_op(results):
+    found = []
+    for point, figures in succeeded(results):
+        zero = figures["zero"]
+        if "ora_devices" not in zero:
+            continue
+        offset = max(abs(x) for x in zero["input_offset"])
+        if offset > INPUT_OFFSET_MAX:
+            found.append(f"{point.label}: an input node sits {offset * 1e3:.2f} mV from vref at zero input")
+        if (point.corner, point.temperature) == ("tt", 27) and zero["ora_current"] > ORA_CURRENT_MAX:
+            found.append(f"{point.label}: the ORAs draw {zero['ora_current'] * 1e9:.0f} nA")
     return found
 
 
@@ -811,6 +1082,15 @@ def misses_thd(results):
         found += iq_misses(point, figures["iq_ratio"], "at zero input")
         if (point.corner, point.temperature) in THD_POINTS and figures["thd_pct"] > THD_LIMIT_PCT:
             found.append(f"{point.label}: THD {figures['thd_pct']:.3g} % above {THD_LIMIT_PCT} %")
+    return found
+
+
+def misses_step(results):
+    found = []
+    for point, figures in succeeded(results):
+        if figures["overshoot_pct"] > STEP_OVERSHOOT_MAX_PCT:
+            found.append(f"{point.label}: step overshoot {figures['overshoot_pct']:.1f} % above "
+                         f"{STEP_OVERSHOOT_MAX_PCT:g} %")
     return found
 
 
@@ -827,6 +1107,8 @@ def misses_loop(results):
         for name in ("vsp regulator", "vsn regulator"):
             if name in figures and figures[name]["phase_margin"] < PHASE_MARGIN_MIN:
                 found.append(f"{point.label}: {name} phase margin {figures[name]['phase_margin']:.1f} deg")
+        if "ORA" in figures and figures["ORA"]["phase_margin"] < PHASE_MARGIN_MIN:
+            found.append(f"{point.label}: ORA phase margin {figures['ORA']['phase_margin']:.1f} deg")
     return found
 
 
@@ -834,17 +1116,21 @@ def misses_loop(results):
 
 LOOP_CONDITIONS = {"no load": {"load": 0.0}, "2 uA load": {"load": 2e-6},
                    "plus 1 uA input": {"drive": 1.0, "loops": ("ORA",)},
-                   "minus 1 uA input": {"drive": -1.0, "loops": ("ORA",)}}
+                   "minus 1 uA input": {"drive": -1.0, "loops": ("ORA",)},
+                   "top code": {"top_code": True, "loops": ("ORA",)}}
+ORA_CONDITIONS = ("no load", "plus 1 uA input", "minus 1 uA input", "top code")
 DRAIN_OFFSETS = {"held at vref": (0.0, 0.0), "all drains 0.3 V up": (0.3, 0.3),
                  "all drains 0.3 V down": (-0.3, -0.3), "nfet drains up, pfet drains down": (0.3, -0.3)}
 
 
 POINTS = []  # the --points of this run, so that each table names the run that made it
+FILES = {}  # the --core and --ora of this run
 
 
 def command(bench):
     points = f" --points {' '.join(POINTS)}" if POINTS else ""
-    return f"PYTHONPATH=src .venv/bin/python benches/core/run.py {bench}{points}"
+    files = "".join(f" --{option} {path}" for option, path in FILES.items())
+    return f"PYTHONPATH=src .venv/bin/python benches/core/run.py {bench}{files}{points}"
 
 
 def run_op(core, jobs, selected):
@@ -874,6 +1160,11 @@ def run_loop(core, jobs, selected):
     return save("loop", results, report_loop(results), command("loop"), misses_loop(results))
 
 
+def run_step(core, jobs, selected):
+    results = run_points(pick(all_points("step"), selected), step_bench, jobs, core)
+    return save("step", results, report_step(results), command("step"), misses_step(results))
+
+
 def run_drain(core, jobs, selected):
     points = [Point("drain", c, t, variant) for c, t in (sorted(selected) if selected else [("tt", 27)])
               for variant in DRAIN_OFFSETS]
@@ -882,22 +1173,37 @@ def run_drain(core, jobs, selected):
     return save("drain", results, report_drain(results), command("drain"))
 
 
-BENCHES = {"op": run_op, "dc": run_dc, "thd": run_thd, "loop": run_loop, "ramp": run_ramp, "drain": run_drain}
+BENCHES = {"op": run_op, "dc": run_dc, "thd": run_thd, "loop": run_loop, "ramp": run_ramp, "drain": run_drain,
+           "step": run_step}
 
 
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logamp core benches at the kit's corners.")
-    parser.add_argument("bench", choices=("op", "dc", "thd", "ramp", "loop", "drain", "all"))
+    parser.add_argument("bench", choices=("op", "dc", "thd", "ramp", "loop", "step", "drain", "all"))
     parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help=f"ngspice runs at once (at most {MAX_WORKERS})")
     parser.add_argument("--points", nargs="*", default=None, help="corner:temperature pairs, such as tt:27")
     parser.add_argument("--core", type=Path, default=None, help="another core netlist, for a study")
+    parser.add_argument("--ora", type=Path, default=None, help="another file with the subcircuit ora")
+    parser.add_argument("--build", type=Path, default=None, help="the folder for runs and tables (default build/core)")
     arguments = parser.parse_args(argv)
-    global CORE, STUDY
+    global BUILD, CORE, ORA, STUDY
+    if arguments.build is not None:
+        BUILD = arguments.build.resolve()
+    studies = []
+    for option in ("core", "ora"):
+        path = getattr(arguments, option)
+        if path is not None:
+            if not path.is_file():
+                parser.error(f"--{option} {path}: no such file")
+            FILES[option] = path
+            studies.append(path.stem)
     if arguments.core is not None:
         CORE = arguments.core.resolve()
-        STUDY = CORE.stem
+    if arguments.ora is not None:
+        ORA = arguments.ora.resolve()
+    STUDY = "_".join(studies)
     if not 1 <= arguments.jobs <= MAX_WORKERS:
         parser.error(f"--jobs must lie between 1 and {MAX_WORKERS}")
     core = read_core()
@@ -906,7 +1212,7 @@ def main(argv=None):
     if arguments.points:
         selected = {(c, int(t)) for c, t in (p.split(":") for p in arguments.points)}
         POINTS[:] = arguments.points
-    benches = ("op", "dc", "thd", "ramp", "loop", "drain") if arguments.bench == "all" else (arguments.bench,)
+    benches = ("op", "dc", "thd", "ramp", "loop", "step", "drain") if arguments.bench == "all" else (arguments.bench,)
     passed = True
     for bench in benches:
         started = time.monotonic()

@@ -1,6 +1,6 @@
 """Schematics of the library's test cells, of logamp's cells and of its core, written with Hdl21."""
 
-CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p", "core"]
+CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p", "core", "ora"]
 
 
 class CircuitError(ValueError):

@@ -121,9 +121,9 @@ def build(cell, sizes=None):
         return ring(sizes)
     if cell in PAIRS:
         return matched_pair(cell, sizes)
-    if cell == "core":
-        from .core import core
-        return core(sizes)
+    if cell in ("core", "ora"):
+        from . import core
+        return getattr(core, cell)(sizes)
     raise CircuitError(f"no schematic for cell {cell!r}")
 
 
