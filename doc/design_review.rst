@@ -1,9 +1,9 @@
 Review findings and their coverage
 ==================================
 
-This table tracks the findings of the plan's reviews in 'Design review of the architecture' (sections Findings, Review of the revised core plan and Review of the centred stack), together with the two cases of a second review of the plan (section Second review). The numbers R1 to R21 follow that document. Each row gives the failing case in our own terms, the change to the plan, the test, bench, spec row or run that must cover it, and whether that cover exists in the repository.
+This table tracks the findings of the plan's reviews in 'Design review of the architecture' (sections Findings, Review of the revised core plan and Review of the centred stack), together with the two cases of a second review of the plan (section Second review). The numbers R1 to R21 follow that document. R22 is our own, for a point that the architecture raises about the ORA. Each row gives the failing case in our own terms, the change to the plan, the test, bench, spec row or run that must cover it, and whether that cover exists in the repository.
 
-At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml), the sympy derivations of the thesis equations and the core with its replica and rail regulators on the schematic (doc/core_study.md) exist. Nothing else of the block exists yet. Sign-off has no thd, ac, cmrr, gain, ref, startup, drift or model bench yet (the core study's benches are its own), no ORA, expander mirrors or reference, and the core is not yet in logamp's sign-off. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows and faults of parts that do not exist are listed there as comments only.
+At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml), the sympy derivations of the thesis equations, and the core with its replica, rail regulators and ORAs on the schematic (doc/core_study.md) exist, with sizes written by the sizing code and netlists by the Hdl21 modules. Nothing else of the block exists yet. Sign-off has no thd, ac, cmrr, gain, ref, startup, drift or model bench yet (the core study's benches are its own), no expander mirrors, Vgain buffers or reference, and the core and ORAs are not yet in logamp's sign-off. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows, faults of parts that do not exist and the core study's missed targets are listed there as comments only.
 
 Findings
 --------
@@ -113,7 +113,7 @@ Findings
      - At the top code the compressor idles at Iq/G (3 nA or less) and its transconductance spans about 200:1. A loop set for 60 degrees at code 0 keeps 22 degrees at G = 10 (9 dB peaking, 58 % overshoot).
      - The loop-gain check includes the top code's quiescent point, and the ac bench prints peaking at each code. The displacement may be split between compressor and expander sources.
      - Loop-gain bench of the ORA issue at four operating points, and the peaking figure of the ac bench.
-     - No. The ac bench stands in pending row ``logamp:spec:bandwidth``. The peaking figure has no row.
+     - Partly, and the finding stands. ``benches/core/run.py loop`` breaks each ORA loop at its input node and measures it at zero input, at +/-1 uA and at the top code's quiescent point (compressor sources moved by Ut ln 10 / kappa_s, I(N1)/Iq_ref 0.097 to 0.117) at all 15 corner-temperatures. The ORA keeps 54 to 70 degrees at zero input but only 22 to 38 degrees at the top code, 34 to 47 degrees at +1 uA and 36 to 54 degrees at -1 uA (doc/core_study.md, section The ORA). The misses stand as comments in signoff/pending (``logamp:core:ora_phase_margin``). The ac bench stands in pending row ``logamp:spec:bandwidth``, and the peaking figure has no row.
    * - R17. Source-node target of 50 ohm too strict
      - medium
      - A source resistance R modulates the gain by m = kappa R I / Ut and gives HD3 near 0.085 m, so 0.2 % THD allows about 690 ohm at -20 C. For 50 ohm a switch would need 740 um devices and about 4.3 pF on the rails.
@@ -131,7 +131,7 @@ Findings
      - With its gate at 0.6 V, 15 nA and L = 8 um, a PMOS input device needs 0.632 to 0.655 V of Vsg at sf -20 C, leaving -32 to -55 mV for a tail that needs about 87 mV.
      - Amplifiers that sense a node held at Vref (the ORAs and the mirror amplifiers) use an NMOS input pair, which leaves 0.13 to 0.25 V for its tail.
      - Headroom tables of the ORA issue and of the expander issue.
-     - No. There is no ORA or expander and no pending row.
+     - Yes for the ORA, on the schematic. The ORA has an NMOS 2/8 pair, and ``benches/core/run.py op`` gives its tail at least 153 mV of Vds (116 mV above Vdsat) and every ORA device that is not a diode at least 153 mV at zero input and +/-1 uA, at all 15 corner-temperatures (doc/core_study.md, section The ORA). The expander's mirror amplifiers do not exist yet.
    * - R20. No bench sees a wrongly settled rail
      - medium
      - In the state of R18, IA is right while Iq is 8.4 times its target. Full-scale supply rises by only 0.5 to 1 uA and THD largely cancels, so no binding row trips.
@@ -143,7 +143,13 @@ Findings
      - About 2 pF for the two regulators and two ORAs takes about 990 um2 at 2 fF/um2. The budget then reaches about 9,500 um2 before rings and routing (target 8,000 um2, limit 15,000 um2).
      - The area budget has a capacitor line, and the capacitors are placed over the core where routing allows.
      - The area figure of sign-off (spec row area).
-     - No. Pending row ``logamp:spec:area``.
+     - No, and the finding has grown. The ORAs as now compensated hold about 7 pF each (Miller capacitor and input node capacitor), about 3400 um2 of MiM per ORA. Pending row ``logamp:spec:area`` and the comment ``logamp:core:ora_area``.
+   * - R22. The ORA's input loop rings
+     - high
+     - The loop through the ORA and the input node holds two integrators. A single-pole ORA of 300 kHz gain-bandwidth showed 77 to 87 % overshoot in the feasibility run, and a plain Miller ORA of transistors oscillated in our first attempt.
+     - The ORA's Miller capacitor has a nulling resistor, so its gain is flat around the crossover, and a capacitor on the input node sets the crossover. The loop gain is checked at four operating points and a 10 nA step is applied at the quiescent point.
+     - Loop-gain and step benches of the ORA issue at all 15 corner-temperatures.
+     - Partly. ``benches/core/run.py step`` gives 16 to 28 % overshoot of the compressor current for a 10 nA step at code 0, and ``loop`` 54 to 70 degrees at zero input (doc/core_study.md, section The ORA). The margins at +/-1 uA and the top code fall short as under R16, and the overshoot passes 20 % at some corners (``logamp:core:ora_step_overshoot``).
 
 Cases of the second review
 --------------------------

@@ -30,8 +30,8 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 |---|---|
 | src/rastermatch/layout/ | rule table, MOS row, matched pair, single device and guard ring |
 | src/rastermatch/cells/ | one floorplan script per cell (`python -m rastermatch.cells`) |
-| src/rastermatch/circuits/ | Hdl21 modules of every cell and of logamp's core (`python -m rastermatch.circuits`, run in `.venv-hdl21`) |
-| src/rastermatch/checks/ | the centroid and guard-ring rules, run by sign-off as a bench, and the FFT of the THD benches |
+| src/rastermatch/circuits/ | Hdl21 modules of every cell and of logamp's core and ORA (`python -m rastermatch.circuits`, run in `.venv-hdl21`) |
+| src/rastermatch/checks/ | the centroid and guard-ring rules, run by sign-off as a bench, the FFT of the THD benches and the step-response measurement |
 | src/rastermatch/sizing/ | sympy derivations of the thesis equations, the device characterisation (`make devices`) and the sizing that writes design/sizes.toml (`python -m rastermatch.sizing.sizes`) |
 | benches/ | ngspice decks: the device characterisation and the core study (`benches/core/run.py`) |
 | design/ | sizes.toml, written by the sizing and held equal to build/design/sizes.toml by sign-off, and devices.toml, written by the characterisation |
