@@ -456,7 +456,7 @@ The input node sits at most 0.68 mV from vref at zero input (fs 85 C), within th
 
 THD rises from 2.3e-4 % with the ideal ORA to 0.08 % at -20 C, 0.11 to 0.12 % at 27 C and 0.15 to 0.19 % at 85 C. The study's 0.1 % target is missed at every corner at 27 C (0.106 to 0.119 %) and at fs 85 C (0.148 %), while ss -20 C gives 0.084 %. The specification's limit is 1 %. Iq and the rails are those of the ideal-ORA runs to the printed digits, and the gain stays at 1.0000 +/- 0.0003. The mean supply current rises by about 0.36 uA, the two ORAs.
 
-The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. The node's movement reaches the output as a current through CI and as a drain-voltage difference between the compressor and the expanders, whose drains the bench holds at vref. A trial with twice the tail current and twice CI, which keeps the loop's shape, gave more THD (0.17 % at tt 27 C), so the share of each path is not known yet. An ORA with more gain at 1 to 10 kHz, or expander drain regulators that follow the input node, is the way to the target.
+The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. A rerun of the tt 27 C deck of this table with v(iip) and v(vref) added to its wrdata line showed the input node swinging from 73 mV below to 72 mV above vref while vip swings from 0.46 to 0.78 V. The bench holds the expander drains at vref, so the compressor's drains move against the expanders' by that much. The drain-voltage table gives about 1 % for 0.3 V, so a swing of about 70 mV accounts for a THD near 0.1 % to 0.2 %. A trial with twice the tail current and twice CI, which keeps the loop's shape and should halve the swing, gave more THD (0.17 % at tt 27 C), which we have not explained. An ORA with more gain at 1 to 10 kHz (a second integrator below the crossover), or expander drain regulators that follow the input node instead of vref, is the way to the target.
 
 ### Supply ramp with the ORA
 
