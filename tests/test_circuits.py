@@ -35,7 +35,7 @@ PAIR_TERMINALS = {  # (drain, gate, source) of each device, body last
 # what vlsirtools 7.0.0 writes for the ring cell, as the converter receives it
 HDL21_RING = (ROOT / "tests" / "fixtures" / "vlsirtools_ring.spice").read_text()
 PLAIN_RING = (ROOT / "tests" / "cases" / "plain_ring.spice").read_text()
-# the core as the core study ran it, written by hand before the Hdl21 module
+# the core as the core study ran it, a SPICE netlist that came before the Hdl21 module
 CORE_STUDY = ROOT / "tests" / "cases" / "core_study.spice"
 
 

@@ -1,5 +1,5 @@
-* logamp core at code 0 with replica, vsp and vsn regulators (scheme A), as written by hand for
-* the core study before the Hdl21 module existed. The tests hold the generated netlist/core.spice
+* logamp core at code 0 with replica, vsp and vsn regulators (scheme A), the study netlist written
+* directly in SPICE before the Hdl21 module existed. The tests hold the generated netlist/core.spice
 * to the same devices, nets and sizes.
 * Every ratioed device is repeated unit fingers with nf=1, never one wide instance, because the
 * kit's corner shift depends on the instance width.

@@ -20,7 +20,7 @@ vref is the midpoint of the two rails, taken from two equal pfets in wells of th
 
 Every ratioed device is written as separate unit-finger instances of the kit device (nf = 1), never as w = 8 nf = 2 and never with mult. The sizes below are in design/sizes.toml, written by `python -m rastermatch.sizing.sizes`, which holds the choices and derives every copy, half-size copy and multiple from them. The core's netlist is netlist/core.spice, written by the Hdl21 module in src/rastermatch/circuits/core.py (`make netlists`). Its instances are named X followed by the device name and the finger number (Xn1_1, Xn1_2 and so on).
 
-The tables of this note were run on the hand-written study netlist that came before the Hdl21 module, now kept as tests/cases/core_study.spice. The generated netlist holds the same 70 devices with the same nets and sizes (tests/test_circuits.py compares them), and `benches/core/run.py op` on it at all 15 corner-temperatures printed the quiescent-point table below digit for digit; thd and loop were rerun on it at tt 27 C only (see "Rerun on the generated netlist").
+The tables of the study's first stage were run on the study netlist that came before the Hdl21 module, a SPICE file now kept as tests/cases/core_study.spice. The generated netlist holds the same 70 devices with the same nets and sizes (tests/test_circuits.py compares them, with the compressor sources vgn and vgp on the rails as at code 0). On the generated netlist with the ideal ORA, `benches/core/run.py op` at all 15 corner-temperatures printed the quiescent-point table below digit for digit, and thd and loop at tt 27 C printed the same rows as below (commit 82ac1e7).
 
 | Device | Type | W (um) | L (um) | Fingers | Role |
 |---|---|---|---|---|---|
@@ -504,7 +504,7 @@ The run with every drain 0.3 V down stopped at its start (time step too small). 
 | vdd/2 from two 0.42/10 pfets | core_vref_half.spice | 0.978 to 1.203 | 0.600 | 3.3e-4 (ff 85 C) | 205 (N1 and N2, ff 85 C) | 0.6 to 112 |
 | rail midpoint from two 0.42/4 pfets | the core (netlist/core.spice) | 0.975 to 1.195 | 0.601 to 0.623 | 3.4e-4 (ff 85 C) | 209 (fs 85 C) | 0.04 to 17 |
 
-The replica centre gives the best Iq, because the compressor then runs exactly like the regulators' diode copies, but it moves vref up to 0.737 V at fs 85 C, where P1 keeps only 77 mV and enters triode at the peaks. The two dividers give balanced drains and a THD five times lower at fs 85 C. The rail midpoint costs the least current, so the core uses it. The two other versions are hand-edited copies of the study netlist. They stay in benches/core/ and run with `--core`, for example `PYTHONPATH=src .venv/bin/python benches/core/run.py thd --core benches/core/core_vref_half.spice`.
+The replica centre gives the best Iq, because the compressor then runs exactly like the regulators' diode copies, but it moves vref up to 0.737 V at fs 85 C, where P1 keeps only 77 mV and enters triode at the peaks. The two dividers give balanced drains and a THD five times lower at fs 85 C. The rail midpoint costs the least current, so the core uses it. The two other versions are edited copies of the study netlist. They stay in benches/core/ and run with `--core`, for example `PYTHONPATH=src .venv/bin/python benches/core/run.py thd --core benches/core/core_vref_half.spice`.
 
 **Replica middle pair.** With RA and RB at 4/1 the replica drew 1176 nA at fs 85 C. Making them 2/2 and 1/2 brought ff 85 C from 769 nA to 333 and 231 nA, and 1/4 brought it to 137 nA and fs 85 C to 187 nA, with Iq moving by 0.001 at most. These runs used the replica-centre vref. We keep 1/4.
 
