@@ -456,7 +456,16 @@ The input node sits at most 0.68 mV from vref at zero input (fs 85 C), within th
 
 THD rises from 2.3e-4 % with the ideal ORA to 0.08 % at -20 C, 0.11 to 0.12 % at 27 C and 0.15 to 0.19 % at 85 C. The study's 0.1 % target is missed at every corner at 27 C (0.106 to 0.119 %) and at fs 85 C (0.148 %), while ss -20 C gives 0.084 %. The specification's limit is 1 %. Iq and the rails are those of the ideal-ORA runs to the printed digits, and the gain stays at 1.0000 +/- 0.0003. The mean supply current rises by about 0.36 uA, the two ORAs.
 
-The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. A rerun of the tt 27 C deck of this table with v(iip) and v(vref) added to its wrdata line showed the input node swinging from 73 mV below to 72 mV above vref while vip swings from 0.46 to 0.78 V. The bench holds the expander drains at vref, so the compressor's drains move against the expanders' by that much. The drain-voltage table gives about 1 % for 0.3 V, so a swing of about 70 mV accounts for a THD near 0.1 % to 0.2 %. A trial with twice the tail current and twice CI, which keeps the loop's shape and should halve the swing, gave more THD (0.17 % at tt 27 C), which we have not explained. An ORA with more gain at 1 to 10 kHz (a second integrator below the crossover), or expander drain regulators that follow the input node instead of vref, is the way to the target.
+The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. A rerun of the tt 27 C deck of this table with v(iip) and v(vref) added to its wrdata line showed the input node swinging from 73 mV below to 72 mV above vref while vip swings from 0.46 to 0.78 V. The swing reaches the output in two ways: as the current CI dv/dt that the input node's capacitors take from the input, and as a drain-voltage difference between the compressor and the expanders, whose drains the bench holds at vref. Four trials at tt 27 C with `--ora` on edited copies of netlist/ora.spice point to the first.
+
+| Change to the ORA | THD at tt 27 C (%) | Effect on the input node |
+|---|---|---|
+| none | 0.114 | swing as above |
+| CC halved to 2 pF | 0.059 | gain at 1 kHz doubled, swing about halved, CI as before |
+| tail doubled to Iq_ref (MT at 2/2) | 0.070 | gain at 1 kHz doubled, CI as before |
+| CC halved, RZ doubled, CI doubled | 0.106 | swing halved (the step's excursion fell from 8.2 to 4.1 mV), CI dv/dt about as before |
+
+Halving the swing at a fixed CI halves THD, and halving it while doubling CI leaves THD where it was, so the error current into the input node's capacitance sets THD. That current is the type-2 loop's error, about the input over T at each harmonic, which falls with the product of the crossover and the PI zero frequencies. Raising either costs margin: with CC at 2 pF the margin at zero input fell to 38 to 51 degrees and the step overshoot rose to 34 to 40 % (tt 27, ss 85 and sf 85 C). THD and margin therefore trade against each other in this ORA, and an ORA with a second integrator below the crossover, or a faster loop at the peaks, is the way to both.
 
 ### Supply ramp with the ORA
 
@@ -519,7 +528,8 @@ The replica centre gives the best Iq, because the compressor then runs exactly l
 - A nulling resistor in series with the Miller capacitor, with a capacitor on the input node, was stable. Over grids of 1 to 4 pF, 1 to 16 Mohm and 0.5 to 4 pF it gave 50 to 70 degrees at rest, but at +/-1 uA no more than 36 to 52 degrees, because the crossover moves up with the compressor's transconductance.
 - A chain of 0.42/8 pfets in triode in place of the resistor saved area, but its value moved so far over temperature that the loop was unstable at -20 C.
 - With the mirror at 1/1 and the second stage at 4/1, the leaky lvt pfets at fs 85 C left the mirror without headroom and the input node 46 mV off vref. The long, narrow mirror (0.42/4) with the second stage at ML's current per square fixed this (0.68 mV at most).
-- A tail of Iq_ref with CI doubled and one sink unit fewer kept the loop's shape but raised THD at tt 27 C from 0.114 to 0.169 %, so we kept the version above.
+- A tail of Iq_ref with CI doubled, the second stage at 2/2 and one sink unit fewer raised THD at tt 27 C from 0.114 to 0.169 %, so we kept the version above.
+- The trials of the distortion section (CC halved, the tail doubled, CC halved with RZ and CI doubled) each bought THD with phase margin or area.
 
 The resistor and capacitors of the chosen version are large. An ORA whose gain is higher at 1 to 10 kHz, or whose compensation tracks the compressor current, is the next attempt for THD, the margins at the peaks and the top code, and area.
 
