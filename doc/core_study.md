@@ -372,7 +372,7 @@ The regulators with the ORAs in place:
 
 Regulator entries are phase margin (deg) / gain margin (dB) / unity-gain frequency (kHz). Both regulators keep at least 66 degrees and 12 dB, more than with the ideal ORA.
 
-The figure depends on where the loop is broken, because the ORA's loop runs through the rails, whose regulators are loops of their own. With the bench's ideal ORA the break at the input node reads 83 degrees at zero input and 98 to 99 degrees at +/-1 uA at tt 27 C (`PYTHONPATH=src .venv/bin/python benches/core/run.py loop --points tt:27 --ora benches/core/ideal_ora.spice` at commit 0c62e81), where the break at the ORA's output read 68 degrees at the least in the first stage of the study. The step bench, a transient with no break, is the check that does not depend on the choice. By the second-order rule, its 16 to 28 % overshoot at code 0 would mean about 45 to 58 degrees of margin. The PI zero adds overshoot of its own, so this is a rough check only, and it lies near the 54 to 70 degrees read at the input node.
+The figure depends on where the loop is broken, because the ORA's loop runs through the rails, whose regulators are loops of their own. With the bench's ideal ORA the break at the input node reads 83 degrees at zero input and 98 to 99 degrees at +/-1 uA at tt 27 C (`PYTHONPATH=src .venv/bin/python benches/core/run.py loop --points tt:27 --ora benches/core/ideal_ora.spice` at commit 0c62e81), where the break at the ORA's output read 68 degrees at the least in the first stage of the study. The step bench, a transient with no break, is the check that does not depend on the choice. By the second-order rule, its 16 to 28 % overshoot at code 0 would mean about 41 to 52 degrees of margin. The PI zero adds overshoot of its own, so a loop of 54 to 70 degrees, as read at the input node, can show this overshoot, and the check is a rough one.
 
 The loop bench takes its operating point from a transient. With the ORAs of transistors, a plain op at +/-1 uA or under the 2 uA load landed on false states at several corners (for example the input node 300 mV above vref at fs 85 C, +1 uA), even when the drive was stepped in 0.1 uA steps, because each step fell back to gmin and source stepping. The bench therefore ramps the drive and the load in 100 us, holds for 300 us, writes the node voltages at the end, and gives them as nodesets to the op of the ac run. The op bench reads its +/-1 uA points from the same kind of transient ramp.
 
