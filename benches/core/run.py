@@ -462,7 +462,7 @@ def thd_bench(point, folder, core, drain_offset_n=0.0, drain_offset_p=0.0):
     run_ngspice(point, folder, write_deck(point, folder, "thd.cir", values))
     quiescent = read_scalars(folder / f"{point.tag}_op.txt")
     check_state(point, {name[2:-1]: value for name, value in quiescent.items() if name.startswith("v(")})
-    names = ["iop", "ion", "supply", "nhold", "vsp", "vsn", "xp", "xn"]
+    names = ["iop", "ion", "supply", "nhold", "vsp", "vsn", "xp", "xn", "iip", "iin", "vref"]
     columns = read_columns(folder / f"{point.tag}_tran.txt", names)
     time_axis = columns["x"]
     start = SETTLING_PERIODS / FREQUENCY
@@ -488,6 +488,7 @@ def thd_bench(point, folder, core, drain_offset_n=0.0, drain_offset_p=0.0):
         "stack_peak": float(np.max(np.abs(stack[mask]))),
         "sag_vsp": sag["vsp"], "sag_vsn": sag["vsn"],
         "stack": quiescent["v(vsp)"] - quiescent["v(vsn)"],
+        "input_swing": float(max(np.max(np.abs(columns[node][mask] - columns["vref"][mask])) for node in ("iip", "iin"))),
     }
 
 
@@ -943,10 +944,11 @@ def report_thd(results):
                      f"{figures['idd'] * 1e6:.2f}", f"{figures['idd_with_nhold'] * 1e6:.2f}",
                      f"{figures['iq_ratio']:.3f}", f"{figures['stack'] * 1e3:.1f}",
                      f"{figures['stack_zero'] * 1e3:.2f}", f"{figures['stack_peak'] * 1e3:.2f}",
-                     f"{figures['sag_vsp'] * 1e3:.2f}", f"{figures['sag_vsn'] * 1e3:.2f}"])
+                     f"{figures['sag_vsp'] * 1e3:.2f}", f"{figures['sag_vsn'] * 1e3:.2f}",
+                     f"{figures['input_swing'] * 1e3:.1f}"])
     return table(["corner", "T (C)", "THD (%)", "gain", "mean I(vdd) (uA)", "with NMOS expander current (uA)",
                   "I(N1)/Iq_ref at 0", "vsp - vsn (mV)", "stack error at 0 (mV)", "largest stack error (mV)",
-                  "vsp sag (mV)", "vsn sag (mV)"], rows)
+                  "vsp sag (mV)", "vsn sag (mV)", "input node from vref (mV)"], rows)
 
 
 def report_ramp(results):

@@ -21,7 +21,7 @@ let iop = -i(vn4) + i(vn6) + i(vp6) - i(vp4)
 let ion = -i(vn5) + i(vn3) + i(vp3) - i(vp5)
 let supply = -i(vdd)
 let nhold = -i(vn3) - i(vn4) - i(vn5) - i(vn6)
-wrdata ${tag}_tran.txt iop ion supply nhold v(vsp) v(vsn) v(xcore.xp) v(xcore.xn)
+wrdata ${tag}_tran.txt iop ion supply nhold v(vsp) v(vsn) v(xcore.xp) v(xcore.xn) v(iip) v(iin) v(vref)
 quit
 .endc
 .end

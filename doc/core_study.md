@@ -436,29 +436,29 @@ The input node sits at most 0.68 mV from vref at zero input (fs 85 C), within th
 
 ### Distortion with the ORA
 
-`PYTHONPATH=src .venv/bin/python benches/core/run.py thd`
+`PYTHONPATH=src .venv/bin/python benches/core/run.py thd`, rerun when the input node column was added to the bench, with the ORA and core of commit 0c62e81 (every other column as in that commit's run)
 
-| corner | T (C) | THD (%) | gain | mean I(vdd) (uA) | with NMOS expander current (uA) | I(N1)/Iq_ref at 0 | vsp - vsn (mV) | stack error at 0 (mV) | largest stack error (mV) | vsp sag (mV) | vsn sag (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 8.23e-02 | 1.0000 | 1.90 | 2.54 | 1.001 | 798.6 | -3.53 | 14.08 | 2.86 | 6.06 |
-| tt | 27 | 1.14e-01 | 1.0001 | 1.92 | 2.56 | 1.020 | 673.0 | -3.52 | 15.10 | 3.15 | 6.66 |
-| tt | 85 | 1.75e-01 | 1.0001 | 1.98 | 2.62 | 1.046 | 521.4 | -3.82 | 17.35 | 3.67 | 7.83 |
-| ss | -20 | 8.41e-02 | 1.0000 | 1.89 | 2.53 | 0.975 | 887.7 | -3.99 | 15.08 | 3.01 | 6.35 |
-| ss | 27 | 1.17e-01 | 1.0001 | 1.90 | 2.55 | 0.997 | 762.4 | -3.91 | 15.92 | 3.15 | 6.98 |
-| ss | 85 | 1.84e-01 | 1.0001 | 1.93 | 2.57 | 1.018 | 610.3 | -4.11 | 17.95 | 3.52 | 8.20 |
-| ff | -20 | 8.02e-02 | 1.0000 | 1.92 | 2.56 | 1.027 | 709.6 | -3.14 | 13.45 | 2.84 | 5.91 |
-| ff | 27 | 1.09e-01 | 1.0000 | 1.96 | 2.60 | 1.048 | 583.9 | -3.22 | 14.60 | 3.23 | 6.45 |
-| ff | 85 | 1.61e-01 | 1.0000 | 2.08 | 2.72 | 1.099 | 434.3 | -3.83 | 17.54 | 4.16 | 7.54 |
-| sf | -20 | 8.48e-02 | 1.0000 | 1.89 | 2.53 | 0.979 | 890.7 | -3.30 | 13.72 | 3.40 | 5.58 |
-| sf | 27 | 1.19e-01 | 1.0001 | 1.90 | 2.54 | 1.001 | 765.2 | -3.21 | 14.38 | 3.19 | 6.22 |
-| sf | 85 | 1.88e-01 | 1.0001 | 1.92 | 2.57 | 1.019 | 612.4 | -3.35 | 15.82 | 3.51 | 7.02 |
-| fs | -20 | 7.91e-02 | 1.0000 | 1.93 | 2.57 | 1.028 | 702.8 | -4.05 | 15.29 | 2.85 | 6.70 |
-| fs | 27 | 1.06e-01 | 1.0000 | 1.99 | 2.63 | 1.059 | 577.8 | -4.24 | 17.26 | 3.35 | 7.74 |
-| fs | 85 | 1.48e-01 | 0.9997 | 2.15 | 2.79 | 1.195 | 434.1 | -5.94 | 24.17 | 5.17 | 10.51 |
+| corner | T (C) | THD (%) | gain | mean I(vdd) (uA) | with NMOS expander current (uA) | I(N1)/Iq_ref at 0 | vsp - vsn (mV) | stack error at 0 (mV) | largest stack error (mV) | vsp sag (mV) | vsn sag (mV) | input node from vref (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 8.23e-02 | 1.0000 | 1.90 | 2.54 | 1.001 | 798.6 | -3.53 | 14.08 | 2.86 | 6.06 | 56.0 |
+| tt | 27 | 1.14e-01 | 1.0001 | 1.92 | 2.56 | 1.020 | 673.0 | -3.52 | 15.10 | 3.15 | 6.66 | 73.2 |
+| tt | 85 | 1.75e-01 | 1.0001 | 1.98 | 2.62 | 1.046 | 521.4 | -3.82 | 17.35 | 3.67 | 7.83 | 108.6 |
+| ss | -20 | 8.41e-02 | 1.0000 | 1.89 | 2.53 | 0.975 | 887.7 | -3.99 | 15.08 | 3.01 | 6.35 | 56.3 |
+| ss | 27 | 1.17e-01 | 1.0001 | 1.90 | 2.55 | 0.997 | 762.4 | -3.91 | 15.92 | 3.15 | 6.98 | 73.3 |
+| ss | 85 | 1.84e-01 | 1.0001 | 1.93 | 2.57 | 1.018 | 610.3 | -4.11 | 17.95 | 3.52 | 8.20 | 110.8 |
+| ff | -20 | 8.02e-02 | 1.0000 | 1.92 | 2.56 | 1.027 | 709.6 | -3.14 | 13.45 | 2.84 | 5.91 | 55.2 |
+| ff | 27 | 1.09e-01 | 1.0000 | 1.96 | 2.60 | 1.048 | 583.9 | -3.22 | 14.60 | 3.23 | 6.45 | 72.1 |
+| ff | 85 | 1.61e-01 | 1.0000 | 2.08 | 2.72 | 1.099 | 434.3 | -3.83 | 17.54 | 4.16 | 7.54 | 103.1 |
+| sf | -20 | 8.48e-02 | 1.0000 | 1.89 | 2.53 | 0.979 | 890.7 | -3.30 | 13.72 | 3.40 | 5.58 | 56.2 |
+| sf | 27 | 1.19e-01 | 1.0001 | 1.90 | 2.54 | 1.001 | 765.2 | -3.21 | 14.38 | 3.19 | 6.22 | 75.0 |
+| sf | 85 | 1.88e-01 | 1.0001 | 1.92 | 2.57 | 1.019 | 612.4 | -3.35 | 15.82 | 3.51 | 7.02 | 113.8 |
+| fs | -20 | 7.91e-02 | 1.0000 | 1.93 | 2.57 | 1.028 | 702.8 | -4.05 | 15.29 | 2.85 | 6.70 | 54.3 |
+| fs | 27 | 1.06e-01 | 1.0000 | 1.99 | 2.63 | 1.059 | 577.8 | -4.24 | 17.26 | 3.35 | 7.74 | 70.8 |
+| fs | 85 | 1.48e-01 | 0.9997 | 2.15 | 2.79 | 1.195 | 434.1 | -5.94 | 24.17 | 5.17 | 10.51 | 98.6 |
 
 THD rises from 2.3e-4 % with the ideal ORA to 0.08 % at -20 C, 0.11 to 0.12 % at 27 C and 0.15 to 0.19 % at 85 C. The study's 0.1 % target is missed at every corner at 27 C (0.106 to 0.119 %) and at fs 85 C (0.148 %), while ss -20 C gives 0.084 %. The specification's limit is 1 %. Iq and the rails are those of the ideal-ORA runs to the printed digits, and the gain stays at 1.0000 +/- 0.0003. The mean supply current rises by about 0.36 uA, the two ORAs.
 
-The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. A rerun of the tt 27 C deck of this table with v(iip) and v(vref) added to its wrdata line showed the input node swinging from 73 mV below to 72 mV above vref while vip swings from 0.46 to 0.78 V. The swing reaches the output in two ways: as the current CI dv/dt that the input node's capacitors take from the input, and as a drain-voltage difference between the compressor and the expanders, whose drains the bench holds at vref. Four trials at tt 27 C with `--ora` on edited copies of netlist/ora.spice point to the first.
+The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. The last column is the largest distance of either input node from vref over the measured periods. It is 54 to 56 mV at -20 C, 71 to 75 mV at 27 C and 99 to 114 mV at 85 C, and THD follows it. The swing reaches the output in two ways: as the current CI dv/dt that the input node's capacitors take from the input, and as a drain-voltage difference between the compressor and the expanders, whose drains the bench holds at vref. Four trials at tt 27 C with `--ora` on edited copies of netlist/ora.spice point to the first.
 
 | Change to the ORA | THD at tt 27 C (%) | Effect on the input node |
 |---|---|---|
