@@ -113,7 +113,7 @@ Findings
      - At the top code the compressor idles at Iq/G (3 nA or less) and its transconductance spans about 200:1. A loop set for 60 degrees at code 0 keeps 22 degrees at G = 10 (9 dB peaking, 58 % overshoot).
      - The loop-gain check includes the top code's quiescent point, and the ac bench prints peaking at each code. The displacement may be split between compressor and expander sources.
      - Loop-gain bench of the ORA issue at four operating points, and the peaking figure of the ac bench.
-     - Partly, and the finding stands. ``benches/core/run.py loop`` breaks each ORA loop at its input node and measures it at zero input, at +/-1 uA and at the top code's quiescent point (compressor sources moved by Ut ln 10 / kappa_s, I(N1)/Iq_ref 0.097 to 0.117) at all 15 corner-temperatures. The ORA keeps 54 to 70 degrees at zero input but only 22 to 38 degrees at the top code, 34 to 47 degrees at +1 uA and 36 to 54 degrees at -1 uA (doc/core_study.md, section The ORA). The misses stand as comments in signoff/pending (``logamp:core:ora_phase_margin``). The ac bench stands in pending row ``logamp:spec:bandwidth``, and the peaking figure has no row.
+     - Partly, and the finding stands. ``benches/core/run.py loop`` breaks each ORA loop at its input node and measures it at zero input, at +/-1 uA and at the top code's quiescent point (compressor sources moved by Ut ln 10 / kappa_s, I(N1)/Iq_ref 0.097 to 0.117) at all 15 corner-temperatures. The ORA keeps 54 to 70 degrees at zero input but only 22 to 38 degrees at the top code, 34 to 47 degrees at +1 uA and 36 to 54 degrees at -1 uA (doc/core_study.md, section The ORA). With the displacement split evenly between compressor and expanders the top code reaches 39 to 52 degrees at six corner-temperatures, still short at sf 27 and 85 C. The misses stand as comments in signoff/pending (``logamp:core:ora_phase_margin``). The ac bench stands in pending row ``logamp:spec:bandwidth``, and the peaking figure has no row.
    * - R17. Source-node target of 50 ohm too strict
      - medium
      - A source resistance R modulates the gain by m = kappa R I / Ut and gives HD3 near 0.085 m, so 0.2 % THD allows about 690 ohm at -20 C. For 50 ohm a switch would need 740 um devices and about 4.3 pF on the rails.

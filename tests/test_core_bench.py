@@ -626,3 +626,10 @@ def test_input_offset_and_current_inside_pass():
 
 def test_ora_current_just_past_the_limit_is_a_miss():
     assert any("ORAs draw" in miss for miss in run.misses_ora_op(ora_op_results((0.0, 0.0), 0.401e-6)))
+
+
+@pytest.mark.parametrize("gain", ["1.0", "10.01", "-3"])
+def test_top_code_share_out_of_range_is_refused(gain):
+    with pytest.raises(SystemExit) as stop:
+        run.main(["loop", "--top-code-gain", gain, "--points", "nokit:27"])
+    assert stop.value.code == 2

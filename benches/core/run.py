@@ -54,7 +54,8 @@ STEP_CURRENT = 10e-9
 # TOP CODE
 # The compressor sources move by Vgain/kappa_s, so that the compressor carries Iq/G. G is the
 # 20 dB gain span of the specification, and kappa_s that of design/devices.toml at 1 nA per square.
-TOP_CODE_GAIN = 10.0
+TOP_CODE_FULL_GAIN = 10.0
+TOP_CODE_GAIN = TOP_CODE_FULL_GAIN  # the compressor's share; the rest would move the expander sources
 DEVICES_TOML = ROOT / "design" / "devices.toml"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
 THD_POINTS = {(corner, 27) for corner in CORNERS} | {("fs", 85), ("ss", -20)}
@@ -1126,7 +1127,7 @@ DRAIN_OFFSETS = {"held at vref": (0.0, 0.0), "all drains 0.3 V up": (0.3, 0.3),
 
 
 POINTS = []  # the --points of this run, so that each table names the run that made it
-FILES = {}  # the --core and --ora of this run
+FILES = {}  # the --core, --ora and --top-code-gain of this run
 
 
 def command(bench):
@@ -1182,6 +1183,7 @@ BENCHES = {"op": run_op, "dc": run_dc, "thd": run_thd, "loop": run_loop, "ramp":
 # MAIN
 
 def main(argv=None):
+    global BUILD, CORE, ORA, STUDY, TOP_CODE_GAIN
     parser = argparse.ArgumentParser(description="Run the logamp core benches at the kit's corners.")
     parser.add_argument("bench", choices=("op", "dc", "thd", "ramp", "loop", "step", "drain", "all"))
     parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help=f"ngspice runs at once (at most {MAX_WORKERS})")
@@ -1189,10 +1191,16 @@ def main(argv=None):
     parser.add_argument("--core", type=Path, default=None, help="another core netlist, for a study")
     parser.add_argument("--ora", type=Path, default=None, help="another file with the subcircuit ora")
     parser.add_argument("--build", type=Path, default=None, help="the folder for runs and tables (default build/core)")
+    parser.add_argument("--top-code-gain", type=float, default=None,
+                        help=f"the compressor's share of the top code's gain of {TOP_CODE_FULL_GAIN:g} (default: all of it)")
     arguments = parser.parse_args(argv)
-    global BUILD, CORE, ORA, STUDY
     if arguments.build is not None:
         BUILD = arguments.build.resolve()
+    if arguments.top_code_gain is not None:
+        if not 1 < arguments.top_code_gain <= TOP_CODE_FULL_GAIN:
+            parser.error(f"--top-code-gain must lie above 1 and at most {TOP_CODE_FULL_GAIN:g}")
+        TOP_CODE_GAIN = arguments.top_code_gain
+        FILES["top-code-gain"] = f"{TOP_CODE_GAIN:g}"
     studies = []
     for option in ("core", "ora"):
         path = getattr(arguments, option)

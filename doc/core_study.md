@@ -350,6 +350,21 @@ ORA entries are phase margin (deg) / unity-gain frequency (kHz). Each ORA loop i
 
 The ORA keeps 54 to 70 degrees at zero input at every corner-temperature, with 34 to 66 kHz of unity-gain frequency. At the peaks the compressor's transconductance rises about 17 times and the crossover moves to 190 to 320 kHz, where the ORA's second stage and the regulated rails add their lag. The margin there is 34 to 47 degrees at +1 uA and 36 to 54 degrees at -1 uA. The +1 uA side is the weaker, where N1 pushes its current into vsn. In a trial with an earlier candidate (4 pF, 4 Mohm, 4 pF and a 7.5 nA tail), 100 pF added on both rails raised the margin at +1 uA and tt 27 C from 36 to 59 degrees, so the rails' impedance near 100 kHz costs about 20 degrees there. At the top code the compressor idles at Iq_ref/10, the crossover falls to 8 to 12 kHz, near the PI zero, and the margin to 22 to 38 degrees (R16).
 
+A displacement split between the compressor and the expander sources keeps more current in the compressor at the top code. With the compressor's share of the top code's gain at the square root of 10 (its sources moved by half, so that it idles at about Iq_ref/3), the ORA keeps 39 to 52 degrees at the top code, against 22 to 38 degrees with all of the gain on the compressor.
+
+`PYTHONPATH=src .venv/bin/python benches/core/run.py loop --top-code-gain 3.1623 --points tt:27 ss:-20 sf:27 sf:85 ff:27 fs:85`
+
+| corner | T (C) | ORA, top code at zero input | I(N1)/Iq_ref at the top code |
+|---|---|---|---|
+| tt | 27 | 49 / 22 | 0.331 |
+| ss | -20 | 45 / 21 | 0.319 |
+| ff | 27 | 52 / 22 | 0.341 |
+| sf | 27 | 40 / 18 | 0.324 |
+| sf | 85 | 39 / 16 | 0.328 |
+| fs | 85 | 50 / 19 | 0.387 |
+
+This run moves only the compressor's sources. The expander sources stay on the rails, so the top code's gain is not reached and only the ORA's loop is shown. The split alone leaves sf 27 and 85 C under 45 degrees.
+
 The regulators with the ORAs in place:
 
 | corner | T (C) | vsp, no load | vsp, 2 uA load | vsn, no load | vsn, 2 uA load |
@@ -532,6 +547,7 @@ The replica centre gives the best Iq, because the compressor then runs exactly l
 - With the mirror at 1/1 and the second stage at 4/1, the leaky lvt pfets at fs 85 C left the mirror without headroom and the input node 46 mV off vref. The long, narrow mirror (0.42/4) with the second stage at ML's current per square fixed this (0.68 mV at most).
 - A tail of Iq_ref with CI doubled, the second stage at 2/2 and one sink unit fewer raised THD at tt 27 C from 0.114 to 0.169 %, so we kept the version above.
 - The trials of the distortion section (CC halved, the tail doubled, CC halved with RZ and CI doubled) each bought THD with phase margin or area.
+- Splitting the top code's displacement evenly between compressor and expanders raised the top code's margin to 39 to 52 degrees (section Loop gain), still short at sf 27 and 85 C.
 
 The resistor and capacitors of the chosen version are large. An ORA whose gain is higher at 1 to 10 kHz, or whose compensation tracks the compressor current, is the next attempt for THD, the margins at the peaks and the top code, and area.
 
