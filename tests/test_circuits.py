@@ -254,6 +254,7 @@ BAD_SIZES = {
     "core with a device it does not hold": ("core", "core", "NX", {"device": "nfet_01v8_lvt", "w": 1.0, "l": 1.0, "fingers": 1}),
     "no core": ("core", "", "core", None),
     "ora MA as pfet": ("ora", "ora.MA", "device", "pfet_01v8_lvt"),
+    "ora MN in series": ("ora", "ora.MN", "connection", "series"),
     "ora RZ wider": ("ora", "ora.RZ", "w", 0.69),
     "ora RZ in parallel": ("ora", "ora.RZ", "connection", "parallel"),
     "ora RZ as a capacitor": ("ora", "ora.RZ", "device", "cap_mim_m3_1"),

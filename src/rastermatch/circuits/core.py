@@ -134,13 +134,10 @@ def place_transistors(module, table_name, table, transistors):
             raise CircuitError(f"{where}: device {size.get('device')!r}, but the circuit wires {name} as {device}")
         # a pfet with its body on its own source sits in a well of its own; an nfet's body is the substrate
         finger = unit_finger(where, size, KIT_DEVICES[device][1] if device.startswith("pfet") else body)
-        count = finger_count(where, size)
         if in_series(where, size):
-            nets = chain(name, drain, source, count)
-            pins = [{"d": nets[k], "g": gate, "s": nets[k + 1], "b": body} for k in range(count)]
-        else:
-            pins = [{"d": drain, "g": gate, "s": source, "b": body}] * count
-        for k, terminals in enumerate(pins, 1):
+            raise CircuitError(f"{where}: transistor fingers are placed in parallel")
+        terminals = {"d": drain, "g": gate, "s": source, "b": body}
+        for k in range(1, finger_count(where, size) + 1):
             # N1 becomes n1_1, n1_2, as the core benches name the fingers
             module.add(finger(**{t: net_of(module, net) for t, net in terminals.items()}), name=f"{name.lower()}_{k}")
 
