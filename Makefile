@@ -5,8 +5,8 @@ HDL21_VENV := .venv-hdl21
 # project (as sign-off makes for a fault) runs its own sources
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
 HDL21_PYTHON := $(HDL21_VENV)/bin/python
-CELLS := pair ring cmp_pair_n cmp_pair_p
-NETLISTS := pair ring cmp_pair_n cmp_pair_p core ora
+CELLS := pair ring cmp_pair_n cmp_pair_p mirror
+NETLISTS := pair ring cmp_pair_n cmp_pair_p mirror core ora active_mirror_n active_mirror_p
 
 .PHONY: all layouts netlists sizes test signoff venvs devices clean
 

@@ -21,8 +21,28 @@ PORTS = {
     "ring": "dn gn sn vss dp gp sp vdd",
     "cmp_pair_n": "iip iin vip vin vgn vss",
     "cmp_pair_p": "iip iin vip vin vgp vdd",
+    "mirror": "din dout g s vss",
     "core": "vdd vss iip iin vip vin dn3 dn4 dn5 dn6 dp3 dp4 dp5 dp6 vsn vsp vgn vgp vref iqref iqrefp",
     "ora": "in ref out vdd vss nbias",
+    "active_mirror_n": "in out ref vdd vss nbias pbias",
+    "active_mirror_p": "in out ref vdd vss nbias",
+}
+# each device of the active mirror cells as (drain, gate, source, body), written apart from the module
+ACTIVE_MIRROR_WIRING = {
+    "active_mirror_p": {
+        "MI": ("in", "gate", "vdd", "vdd"), "MO": ("out", "gate", "vdd", "vdd"),
+        "MS": ("in", "nbias", "vss", "vss"), "MR": ("out", "nbias", "vss", "vss"),
+        "MA": ("nd", "in", "t", "vss"), "MB": ("gate", "ref", "t", "vss"), "MT": ("t", "nbias", "vss", "vss"),
+        "ML": ("nd", "nd", "vdd", "vdd"), "MM": ("gate", "nd", "vdd", "vdd"),
+    },
+    "active_mirror_n": {
+        "MI": ("in", "gate", "vss", "vss"), "MO": ("out", "gate", "vss", "vss"),
+        "MS": ("in", "pbias", "vdd", "vdd"), "MR": ("out", "pbias", "vdd", "vdd"),
+        "MA": ("na", "in", "t", "vss"), "MB": ("nb", "ref", "t", "vss"), "MT": ("t", "nbias", "vss", "vss"),
+        "MLA": ("na", "na", "vdd", "vdd"), "MLB": ("nb", "nb", "vdd", "vdd"),
+        "MP": ("gate", "na", "vdd", "vdd"), "MQ": ("nc", "nb", "vdd", "vdd"),
+        "MD": ("nc", "nc", "vss", "vss"), "MN": ("gate", "nc", "vss", "vss"),
+    },
 }
 # at code 0 the compressor sources sit on the rails, as the core study wired them
 CODE_0 = {"vgn": "vsn", "vgp": "vsp"}
@@ -30,6 +50,7 @@ PAIR_TERMINALS = {  # (drain, gate, source) of each device, body last
     "pair": ([("da", "ga", "s"), ("db", "gb", "s")], "vss"),
     "cmp_pair_n": ([("iip", "vip", "vgn"), ("iin", "vin", "vgn")], "vss"),
     "cmp_pair_p": ([("iip", "vip", "vgp"), ("iin", "vin", "vgp")], "vdd"),
+    "mirror": ([("din", "g", "s"), ("dout", "g", "s")], "vss"),
 }
 
 # what vlsirtools 7.0.0 writes for the ring cell, as the converter receives it
@@ -106,8 +127,10 @@ def expected_instances(cell):
     size = SIZES[cell]
     terminals, body = PAIR_TERMINALS[cell]
     unit = (MODELS[size["device"]], size["w"], size["l"])
+    # a mirror's output device has ratio times the fingers of its input device
+    counts = (size["fingers"], size["fingers"] * size.get("ratio", 1))
     rows = [(finger_name(device, k), *nets, body, *unit)
-            for device, nets in zip(size["devices"], terminals) for k in range(size["fingers"])]
+            for device, nets, count in zip(size["devices"], terminals, counts) for k in range(count)]
     return rows + [(f"D{k}", body, body, body, body, *unit) for k in range(2)]
 
 
@@ -174,7 +197,36 @@ def test_ora_resistor_is_one_chain():
     assert all(body == "vss" for *_, body in segments)
 
 
-@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in ("core", "ora")])
+@pytest.mark.parametrize("cell", sorted(ACTIVE_MIRROR_WIRING))
+def test_active_mirror_follows_sizes_and_wiring(cell):
+    _, _, _, instances = read_netlist((ROOT / "netlist" / f"{cell}.spice").read_text())
+    counts = {}
+    for name, *nodes, model, parameters in instances:
+        device = name[1:].rsplit("_", 1)[0].upper()
+        counts[device] = counts.get(device, 0) + 1
+        size = SIZES[cell][device]
+        assert model == f"sky130_fd_pr__{size['device']}", name
+        assert (float(parameters["w"]), float(parameters["l"])) == (size["w"], size["l"]), name
+        if device == "CC":
+            assert nodes == ["gate", "in"], name
+        else:
+            assert tuple(nodes) == ACTIVE_MIRROR_WIRING[cell][device], name
+    assert counts == {name: size["fingers"] for name, size in SIZES[cell].items() if isinstance(size, dict)}
+    assert sorted(counts) == sorted([*ACTIVE_MIRROR_WIRING[cell], "CC"])
+
+
+@pytest.mark.parametrize("cell", sorted(ACTIVE_MIRROR_WIRING))
+def test_active_mirror_ratioed_devices_are_unit_fingers(cell):
+    # the mirror pair and the standing current pair each copy one finger size
+    table = SIZES[cell]
+    for first, second in (("MI", "MO"), ("MS", "MR"), ("MA", "MB")):
+        assert {k: v for k, v in table[first].items() if k != "role"} == \
+            {k: v for k, v in table[second].items() if k != "role"}
+    unit = SIZES["core"]["BN" if table["MS"]["device"].startswith("nfet") else "BP"]
+    assert (table["MS"]["w"], table["MS"]["l"], table["MS"]["device"]) == (unit["w"], unit["l"], unit["device"])
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in ("core", "ora", *ACTIVE_MIRROR_WIRING)])
 def test_devices_follow_sizes(cell):
     _, _, _, instances = read_netlist((ROOT / "netlist" / f"{cell}.spice").read_text())
     found = [(name[1:], d, g, s, b, model, float(parameters["w"]), float(parameters["l"]))
@@ -241,6 +293,15 @@ BAD_SIZES = {
     "pair nokit device": ("pair", "pair", "device", "nokit_nfet"),
     "cmp_pair_p with an nfet": ("cmp_pair_p", "cmp_pair_p", "device", "nfet_01v8_lvt"),
     "cmp_pair_n with a pfet": ("cmp_pair_n", "cmp_pair_n", "device", "pfet_01v8_lvt"),
+    "mirror ratio 0": ("mirror", "mirror", "ratio", 0),
+    "mirror ratio 9": ("mirror", "mirror", "ratio", 9),
+    "mirror ratio 4.0": ("mirror", "mirror", "ratio", 4.0),
+    "mirror ratio true": ("mirror", "mirror", "ratio", True),
+    "mirror ratio missing": ("mirror", "mirror", "ratio", None),
+    "mirror fingers 0": ("mirror", "mirror", "fingers", 0),
+    "mirror one device": ("mirror", "mirror", "devices", ["MI"]),
+    "mirror with a pfet": ("mirror", "mirror", "device", "pfet_01v8_lvt"),
+    "no mirror": ("mirror", "", "mirror", None),
     "ring nmos fingers 2": ("ring", "ring.nmos", "fingers", 2),
     "ring pmos as nfet": ("ring", "ring.pmos", "device", "nfet_01v8_lvt"),
     "core N1 as pfet": ("core", "core.N1", "device", "pfet_01v8_lvt"),
@@ -267,6 +328,8 @@ GOOD_SIZES = {
     "pair fingers 1": ("pair", "pair", "fingers", 1),
     "pair w 0.42": ("pair", "pair", "w", 0.42),
     "pair fingers 3": ("pair", "pair", "fingers", 3),
+    "mirror ratio 1": ("mirror", "mirror", "ratio", 1),
+    "mirror ratio 8": ("mirror", "mirror", "ratio", 8),
     "core N1 fingers 3": ("core", "core.N1", "fingers", 3),
     "ora RZ one segment": ("ora", "ora.RZ", "fingers", 1),
 }
@@ -310,7 +373,8 @@ def test_modules_refuse_bad_sizes():
 def test_modules_accept_sizes_at_the_limits():
     outcomes = build_cases(GOOD_SIZES)
     assert outcomes == {"pair fingers 1": "built 4 instances", "pair w 0.42": "built 6 instances",
-                        "pair fingers 3": "built 8 instances", "core N1 fingers 3": "built 71 instances",
+                        "pair fingers 3": "built 8 instances", "mirror ratio 1": "built 6 instances",
+                        "mirror ratio 8": "built 20 instances", "core N1 fingers 3": "built 71 instances",
                         "ora RZ one segment": "built 19 instances"}
 
 

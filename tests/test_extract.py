@@ -22,6 +22,8 @@ NETS = {
                    "source": "vgn", "body": "vss"},
     "cmp_pair_p": {"config": "signoff/logamp.toml", "drains": ("iip", "iin"), "gates": ("vip", "vin"),
                    "source": "vgp", "body": "vdd"},
+    "mirror": {"config": "signoff/primitives.toml", "drains": ("din", "dout"), "gates": ("g", "g"),
+               "source": "s", "body": "vss"},
 }
 SCALE = {"": 1.0, "t": 1e18, "g": 1e15, "meg": 1e12, "k": 1e9, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
 NUMBER = re.compile(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf]?)", re.I)
@@ -81,6 +83,11 @@ def read_transistors(text, cell):
     return transistors
 
 
+def finger_counts(size):
+    """Fingers of each device; a mirror's output device has ratio times those of its input."""
+    return dict(zip(size["devices"], (size["fingers"], size["fingers"] * size.get("ratio", 1))))
+
+
 def size_problems(transistors, size, nets):
     """Where the extracted transistors differ from the cell's entry in sizes.toml."""
     problems = []
@@ -104,9 +111,9 @@ def size_problems(transistors, size, nets):
             fingers[owner[0]] += 1
         else:
             problems.append(f"{where} is neither a finger of {' or '.join(size['devices'])} nor a dummy")
-    for name in size["devices"]:
-        if fingers[name] != size["fingers"]:
-            problems.append(f"{name} has {fingers[name]} fingers, not {size['fingers']}")
+    for name, count in finger_counts(size).items():
+        if fingers[name] != count:
+            problems.append(f"{name} has {fingers[name]} fingers, not {count}")
     if dummies != 2:
         problems.append(f"{dummies} dummies, not 2")
     return problems
@@ -158,7 +165,7 @@ def extracted():
 def test_drawn_sizes_are_the_design_sizes(extracted, name):
     transistors = read_transistors(extracted[name], name)
     assert size_problems(transistors, SIZES[name], NETS[name]) == []
-    assert len(transistors) == 2 * SIZES[name]["fingers"] + 2
+    assert len(transistors) == sum(finger_counts(SIZES[name]).values()) + 2
 
 
 # THE CHECK ON WRITTEN NETLISTS
@@ -229,3 +236,36 @@ def test_garbled_netlist_fails(text, reason):
 def test_continued_lines_are_joined():
     text = CASE.read_text().replace(" w=2 l=0.5", "\n+ w=2 l=0.5")
     assert case_problems(text) == []
+
+
+# THE CHECK ON A RATIOED MIRROR, read from its schematic netlist
+MIRROR = ROOT / "netlist" / "mirror.spice"
+
+
+def mirror_problems(text, size=None):
+    return size_problems(read_transistors(text, "mirror"), size or SIZES["mirror"], NETS["mirror"])
+
+
+def test_mirror_schematic_agrees():
+    assert mirror_problems(MIRROR.read_text()) == []
+
+
+@pytest.mark.parametrize("old, new, problems", [
+    pytest.param("XMO7 dout g s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n", "", ["MO has 7 fingers, not 8"],
+                 id="output-finger-fewer"),
+    pytest.param("XD0 ", "XMO8 dout g s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1\nXD0 ", ["MO has 9 fingers, not 8"],
+                 id="output-finger-more"),
+    pytest.param("XMI1 din g s", "XMI1 dout g s", ["MI has 1 fingers, not 2", "MO has 9 fingers, not 8"],
+                 id="input-finger-on-dout"),
+    pytest.param("XMO0 dout g s", "XMO0 din g s", ["MI has 3 fingers, not 2", "MO has 7 fingers, not 8"],
+                 id="output-finger-on-din"),
+])
+def test_mirror_difference_is_found(old, new, problems):
+    text = MIRROR.read_text()
+    assert old in text
+    assert mirror_problems(text.replace(old, new)) == problems
+
+
+def test_mirror_without_its_ratio_is_found():
+    size = {key: value for key, value in SIZES["mirror"].items() if key != "ratio"}
+    assert mirror_problems(MIRROR.read_text(), size) == ["MO has 8 fingers, not 2"]

@@ -3,14 +3,18 @@ import pytest
 
 import rastermatch.cells.cmp_pair_n
 import rastermatch.cells.cmp_pair_p
+import rastermatch.cells.mirror
 import rastermatch.cells.pair
 import rastermatch.cells.ring
 from rastermatch.cells import CELLS, build
+from rastermatch.checks.centroid import group_offsets
+from rastermatch.checks.gds import Drawing
+from rastermatch.checks.rings import missing_rings
 from rastermatch.layout import primitives
 from rastermatch.layout.bins import LayoutError, model_bins
 from rastermatch.layout.draw import DBU, Canvas
 from rastermatch.layout.mos import check_mos, mos_row
-from rastermatch.layout.primitives import guard_ring, matched_pair, single_device
+from rastermatch.layout.primitives import guard_ring, matched_pair, mirror_order, ratioed_mirror, single_device
 from rastermatch.layout.rules import GRID, LAYERS
 
 NFET = "nfet_01v8_lvt"
@@ -20,10 +24,11 @@ PORTS = {
     "ring": {"dn", "gn", "sn", "vss", "dp", "gp", "sp", "vdd"},
     "cmp_pair_n": {"iip", "iin", "vip", "vin", "vgn", "vss"},
     "cmp_pair_p": {"iip", "iin", "vip", "vin", "vgp", "vdd"},
+    "mirror": {"din", "dout", "g", "s", "vss"},
 }
 METALS = {LAYERS["met1_label"]: LAYERS["met1"], LAYERS["met2_label"]: LAYERS["met2"]}
 CELL_MODULES = [rastermatch.cells.pair, rastermatch.cells.ring,
-                rastermatch.cells.cmp_pair_n, rastermatch.cells.cmp_pair_p]
+                rastermatch.cells.cmp_pair_n, rastermatch.cells.cmp_pair_p, rastermatch.cells.mirror]
 
 
 def binless_length(device):
@@ -57,6 +62,22 @@ BAD_FINGERS = [
     pytest.param(0, r"fingers=0: must be a whole number of at least 1", id="fingers-0"),
     pytest.param(1.5, r"fingers=1\.5: must be a whole number of at least 1", id="fingers-1.5"),
 ]
+BAD_RATIOS = [
+    pytest.param(0, "ratio=0: must be a whole number from 1 to 8", id="ratio-0"),
+    pytest.param(9, "ratio=9: must be a whole number from 1 to 8", id="ratio-9"),
+    pytest.param(2.5, r"ratio=2\.5: must be a whole number", id="ratio-2.5"),
+    pytest.param(4.0, r"ratio=4\.0: must be a whole number", id="ratio-4.0"),
+    pytest.param(True, "ratio=True: must be a whole number", id="ratio-true"),
+    pytest.param("4", "ratio='4': must be a whole number", id="ratio-text"),
+]
+BAD_INPUT_FINGERS = [
+    pytest.param(1, "input_fingers=1: an odd input device cannot be placed symmetrically", id="input-1"),
+    pytest.param(3, "input_fingers=3: an odd input device cannot be placed symmetrically", id="input-3"),
+    pytest.param(0, "input_fingers=0: must be a whole number of at least 1", id="input-0"),
+    pytest.param(2.0, r"input_fingers=2\.0: must be a whole number of at least 1", id="input-2.0"),
+    pytest.param(True, "input_fingers=True: must be a whole number of at least 1", id="input-true"),
+]
+MIRROR_NETS = {"din": "a", "dout": "b", "g": "c", "s": "d"}
 
 # JUST INSIDE THE LIMITS
 GOOD = [
@@ -159,6 +180,44 @@ def test_guard_ring_refuses_unknown_kit_and_draws_nothing(empty_folder):
     assert_nothing_written(layout, empty_folder, cells=1)
 
 
+@pytest.mark.parametrize("changes, message", BAD)
+def test_ratioed_mirror_refuses_and_draws_nothing(changes, message, empty_folder):
+    layout = new_layout()
+    with pytest.raises(LayoutError, match=message):
+        ratioed_mirror(layout, "mirror", ratio=4, **size(**changes))
+    assert_nothing_written(layout, empty_folder)
+
+
+@pytest.mark.parametrize("ratio, message", BAD_RATIOS)
+def test_ratioed_mirror_refuses_ratio(ratio, message, empty_folder):
+    layout = new_layout()
+    with pytest.raises(LayoutError, match=message):
+        ratioed_mirror(layout, "mirror", ratio=ratio, **size())
+    assert_nothing_written(layout, empty_folder)
+
+
+@pytest.mark.parametrize("fingers, message", BAD_INPUT_FINGERS)
+def test_ratioed_mirror_refuses_input_fingers(fingers, message, empty_folder):
+    layout = new_layout()
+    with pytest.raises(LayoutError, match=message):
+        ratioed_mirror(layout, "mirror", ratio=4, input_fingers=fingers, **size())
+    assert_nothing_written(layout, empty_folder)
+
+
+@pytest.mark.parametrize("terminal", MIRROR_NETS)
+@pytest.mark.parametrize("value", [None, ""], ids=["missing", "empty"])
+def test_ratioed_mirror_without_a_net_for_every_terminal_draws_nothing(terminal, value, empty_folder):
+    nets = dict(MIRROR_NETS)
+    if value is None:
+        del nets[terminal]
+    else:
+        nets[terminal] = value
+    layout = new_layout()
+    with pytest.raises(LayoutError, match=f"nets: no net name for {terminal}$"):
+        ratioed_mirror(layout, "mirror", ratio=4, nets=nets, **size())
+    assert_nothing_written(layout, empty_folder)
+
+
 # JUST INSIDE THE LIMITS
 @pytest.mark.parametrize("device, w, l", GOOD)
 def test_sizes_at_the_limits_draw(device, w, l):
@@ -222,7 +281,7 @@ def test_returned_area_is_the_bounding_box(module, monkeypatch):
             return primitive
         return call
 
-    for name in ("matched_pair", "single_device", "guard_ring"):
+    for name in ("matched_pair", "ratioed_mirror", "single_device", "guard_ring"):
         if hasattr(module, name):
             monkeypatch.setattr(module, name, recorded(getattr(primitives, name)))
     layout = module.build()
@@ -245,3 +304,122 @@ def test_pair_without_a_net_for_every_terminal_draws_nothing(nets):
     with pytest.raises(LayoutError, match="nets: no net name for s"):
         matched_pair(layout, "p", "nfet_01v8_lvt", 2.0, 0.5, 2, nets=nets)
     assert layout.cells() == 0
+
+
+# RATIOED MIRROR
+def units(order, drains):
+    """The row as drain-sharing pairs, without the lone finger at each end that has a drain of its own."""
+    if drains[0]:
+        order = order[1:-1]
+    assert all(order[i] == order[i + 1] for i in range(0, len(order), 2))
+    return order[::2]
+
+
+@pytest.mark.parametrize("input_fingers", [2, 4, 6, 8, 10, 12])
+@pytest.mark.parametrize("ratio", range(1, 9))
+def test_mirror_order_shares_drains_within_a_device(ratio, input_fingers):
+    order, drains = mirror_order(ratio, input_fingers)
+    assert order == order[::-1]
+    assert (order.count("in"), order.count("out")) == (input_fingers, ratio * input_fingers)
+    assert len(drains) == len(order) + 1
+    assert all(drains[i] != drains[i + 1] for i in range(len(order)))
+    for i in range(1, len(order)):
+        if drains[i]:
+            assert order[i - 1] == order[i], f"drain {i} lies between {order[i - 1]} and {order[i]}"
+    # a lone finger at each end, with a drain of its own, belongs to the output device
+    assert drains[0] == drains[-1]
+    if drains[0]:
+        assert order[0] == "out"
+    assert len(units(order, drains)) * 2 + 2 * drains[0] == len(order)
+
+
+@pytest.mark.parametrize("input_fingers", [4, 6, 8, 10, 12])
+@pytest.mark.parametrize("ratio", range(1, 9))
+def test_mirror_order_spreads_the_input_pairs(ratio, input_fingers):
+    pairs = units(*mirror_order(ratio, input_fingers))
+    inputs = [k for k, owner in enumerate(pairs) if owner == "in"]
+    gaps = [b - a - 1 for a, b in zip(inputs, inputs[1:])]
+    assert max(gaps) - min(gaps) <= 1, pairs
+    if len(pairs) - len(inputs) >= len(inputs):
+        assert min(gaps) >= 1, pairs
+
+
+def draw_mirror(folder, ratio, input_fingers):
+    """The mirror's returned and drawn areas, and its GDS."""
+    layout = new_layout()
+    mirror = ratioed_mirror(layout, "mirror", NFET, 2.0, 0.5, ratio, input_fingers)
+    path = folder / f"mirror_{ratio}_{input_fingers}.gds"
+    layout.write(str(path))
+    box = mirror.cell.dbbox()
+    return mirror.area_um2, box.width() * box.height(), path
+
+
+@pytest.mark.parametrize("input_fingers", [2, 4])
+@pytest.mark.parametrize("ratio", range(1, 9))
+def test_every_ratio_draws_with_coincident_centroids(ratio, input_fingers, tmp_path):
+    area, drawn_area, path = draw_mirror(tmp_path, ratio, input_fingers)
+    offsets = group_offsets(path)
+    assert list(offsets) == ["mirror"]
+    assert offsets["mirror"] <= GRID * 1000
+
+    # the gate texts give each device its fingers and each end its dummy
+    group = Drawing(path).groups["mirror"]
+    assert {name: len(gates) for name, gates in group.devices.items()} == \
+        {"MI": input_fingers, "MO": ratio * input_fingers, "dummy": 2}
+    assert area == pytest.approx(drawn_area, abs=1e-6)
+
+
+def test_an_unbalanced_row_fails_the_centroid_rule(tmp_path, monkeypatch):
+    def shifted(ratio, input_fingers):
+        order, drains = mirror_order(ratio, input_fingers)
+        # the input pair moved one pair to the right, which keeps every drain within a device
+        middle = order.index("in")
+        order[middle:middle + 4] = ["out", "out", "in", "in"]
+        return order, drains
+
+    monkeypatch.setattr(primitives, "mirror_order", shifted)
+    *_, path = draw_mirror(tmp_path, 4, 2)
+    assert group_offsets(path)["mirror"] > GRID * 1000
+
+
+@pytest.mark.parametrize("ratio, input_fingers", [(1, 2), (3, 2), (4, 2), (8, 4)])
+def test_mirror_device_list(ratio, input_fingers):
+    mirror = ratioed_mirror(new_layout(), "mirror", NFET, 2.0, 0.5, ratio, input_fingers, nets=MIRROR_NETS,
+                            devices=("MX", "MY"), group="test")
+    assert [(part.name, part.fingers, part.dummy) for part in mirror.devices] == \
+        [("MX", input_fingers, False), ("MY", ratio * input_fingers, False),
+         ("test_dummy0", 1, True), ("test_dummy1", 1, True)]
+    assert mirror.devices[0].nets == {"d": "a", "g": "c", "s": "d", "b": "vss"}
+    assert mirror.devices[1].nets == {"d": "b", "g": "c", "s": "d", "b": "vss"}
+    assert all((part.model, part.w, part.l) == (NFET, 2.0, 0.5) for part in mirror.devices)
+    assert len(mirror.ties) == 2
+
+
+def test_pmos_mirror_draws_with_coincident_centroids(tmp_path):
+    layout = new_layout()
+    mirror = guard_ring(layout, "mirror", ratioed_mirror(layout, "mirror_devices", PFET, 2.0, 0.5, 3, 2,
+                                                         group="mirror"))
+    path = tmp_path / "mirror.gds"
+    layout.write(str(path))
+    assert group_offsets(path, "mirror")["mirror"] <= GRID * 1000
+    assert mirror.devices[0].nets["b"] == "vdd"
+
+
+def test_mirror_test_cell_has_a_closed_tied_ring(built, tmp_path):
+    path = tmp_path / "mirror.gds"
+    built["mirror"].write(str(path))
+    assert missing_rings(path) == []
+
+
+@pytest.mark.parametrize("devices, message", [
+    (("MI", "MI"), "not two distinct names"),
+    (("MI",), "not two distinct names"),
+    (("MI", "M O"), "not two distinct names"),
+    (("mirror_dummy0", "MO"), "name of a dummy of mirror"),
+    (("MI", "mirror_dummy1"), "name of a dummy of mirror"),
+])
+def test_ratioed_mirror_refuses_device_names(devices, message, empty_folder):
+    layout = new_layout()
+    with pytest.raises(LayoutError, match=message):
+        ratioed_mirror(layout, "mirror", ratio=4, devices=devices, **size())
+    assert_nothing_written(layout, empty_folder)

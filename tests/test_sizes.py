@@ -208,3 +208,32 @@ def test_ora_table_in_the_file():
     assert table["RZ"]["connection"] == "series" and table["RZ"]["device"] == "res_xhigh_po_0p35"
     assert table["MB"] == dict(table["MA"], role=table["MB"]["role"])
     assert "connection" not in table["CC"]
+
+
+# ACTIVE MIRRORS
+def test_active_mirror_current_by_hand():
+    # PMOS cell: tail 2/4 against BN 2/2 is 15 nA, and two standing pairs of 2 BN copies are 120 nA.
+    # NMOS cell: the same tail, its two copy branches of 7.5 nA each, and 2 x 2 BP copies.
+    core = sizes.core_sizes()
+    mirrors = sizes.active_mirror_sizes(core)
+    assert sizes.active_mirror_current(mirrors["active_mirror_p"], core, 30) == pytest.approx(135)
+    assert sizes.active_mirror_current(mirrors["active_mirror_n"], core, 30) == pytest.approx(150)
+    text = sizes.sizes_text()
+    assert "12 active mirror cells, 6 of each kind, draw 1710 nA" in text
+    assert "One cell draws 135 nA" in text and "One cell draws 150 nA" in text
+
+
+def test_active_mirror_standing_current_copies_the_bias_diodes():
+    core = sizes.core_sizes()
+    mirrors = sizes.active_mirror_sizes(core)
+    for cell, diode in (("active_mirror_p", "BN"), ("active_mirror_n", "BP")):
+        standing = mirrors[cell]["MS"]
+        assert sizes.drawn(standing)[:3] == sizes.drawn(core[diode])[:3]
+        assert standing.fingers == sizes.STANDING_UNITS
+
+
+def test_active_mirror_tables_in_the_file():
+    table = tomllib.loads(sizes.sizes_text())
+    assert sorted(table["active_mirror_p"]) == sorted(["MI", "MO", "MS", "MR", "MA", "MB", "MT", "ML", "MM", "CC"])
+    assert table["active_mirror_n"]["MI"]["fingers"] == 2
+    assert table["active_mirror_p"]["MI"]["fingers"] == 1

@@ -2,7 +2,7 @@
 
 import importlib
 
-CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p"]
+CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p", "mirror"]
 
 
 def build(name):

@@ -1,6 +1,6 @@
 """Schematics of the library's test cells, of logamp's cells and of its core, written with Hdl21."""
 
-CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p", "core", "ora"]
+CELLS = ["pair", "ring", "cmp_pair_n", "cmp_pair_p", "mirror", "core", "ora", "active_mirror_n", "active_mirror_p"]
 
 
 class CircuitError(ValueError):

@@ -80,6 +80,38 @@ ORA_TRANSISTORS = {  # device: kit device, drain, gate, source, body
 ORA_RESISTORS = {"RZ": ("nz", "n1", "vss")}  # resistor: ends, body
 ORA_CAPACITORS = {"CC": ("out", "nz"), "CI": ("in", "vss")}
 
+# ACTIVE MIRRORS
+# in is an expander drain, held at ref by the amplifier; out gives the copy; the gate rises with in
+ACTIVE_MIRRORS = {  # cell: ports, transistors as device: kit device, drain, gate, source, body
+    "active_mirror_p": ("in out ref vdd vss nbias", {
+        "MI": ("pfet_01v8_lvt", "in", "gate", "vdd", "vdd"),
+        "MO": ("pfet_01v8_lvt", "out", "gate", "vdd", "vdd"),
+        "MS": ("nfet_01v8_lvt", "in", "nbias", "vss", "vss"),
+        "MR": ("nfet_01v8_lvt", "out", "nbias", "vss", "vss"),
+        "MA": ("nfet_01v8_lvt", "nd", "in", "t", "vss"),
+        "MB": ("nfet_01v8_lvt", "gate", "ref", "t", "vss"),
+        "MT": ("nfet_01v8_lvt", "t", "nbias", "vss", "vss"),
+        "ML": ("pfet_01v8_lvt", "nd", "nd", "vdd", "vdd"),
+        "MM": ("pfet_01v8_lvt", "gate", "nd", "vdd", "vdd"),
+    }),
+    "active_mirror_n": ("in out ref vdd vss nbias pbias", {
+        "MI": ("nfet_01v8_lvt", "in", "gate", "vss", "vss"),
+        "MO": ("nfet_01v8_lvt", "out", "gate", "vss", "vss"),
+        "MS": ("pfet_01v8_lvt", "in", "pbias", "vdd", "vdd"),
+        "MR": ("pfet_01v8_lvt", "out", "pbias", "vdd", "vdd"),
+        "MA": ("nfet_01v8_lvt", "na", "in", "t", "vss"),
+        "MB": ("nfet_01v8_lvt", "nb", "ref", "t", "vss"),
+        "MT": ("nfet_01v8_lvt", "t", "nbias", "vss", "vss"),
+        "MLA": ("pfet_01v8_lvt", "na", "na", "vdd", "vdd"),
+        "MLB": ("pfet_01v8_lvt", "nb", "nb", "vdd", "vdd"),
+        "MP": ("pfet_01v8_lvt", "gate", "na", "vdd", "vdd"),
+        "MQ": ("pfet_01v8_lvt", "nc", "nb", "vdd", "vdd"),
+        "MD": ("nfet_01v8_lvt", "nc", "nc", "vss", "vss"),
+        "MN": ("nfet_01v8_lvt", "gate", "nc", "vss", "vss"),
+    }),
+}
+ACTIVE_MIRROR_CAPACITORS = {"CC": ("gate", "in")}
+
 
 def device_sizes(sizes, table_name, names):
     table = sizes.get(table_name)
@@ -189,4 +221,13 @@ def ora(sizes):
     place_transistors(module, "ora", table, ORA_TRANSISTORS)
     place_resistors(module, "ora", table, ORA_RESISTORS)
     place_capacitors(module, "ora", table, ORA_CAPACITORS)
+    return module
+
+
+def active_mirror(cell, sizes):
+    ports, transistors = ACTIVE_MIRRORS[cell]
+    table = device_sizes(sizes, cell, (*transistors, *ACTIVE_MIRROR_CAPACITORS))
+    module = new_module(cell, ports)
+    place_transistors(module, cell, table, transistors)
+    place_capacitors(module, cell, table, ACTIVE_MIRROR_CAPACITORS)
     return module

@@ -21,6 +21,12 @@ PAIRS = {  # cell: ports, (drain, gate, source) of each device
 }
 DUMMIES = 2
 
+# RATIOED MIRRORS
+MIRRORS = {  # cell: ports, (drain, gate, source) of the input and the output device
+    "mirror": ("din dout g s vss", [("din", "g", "s"), ("dout", "g", "s")]),
+}
+MAX_RATIO = 8
+
 # RING
 RING_PORTS = "dn gn sn vss dp gp sp vdd"
 RING_PARTS = (("nmos", "n", "vss"), ("pmos", "p", "vdd"))
@@ -98,6 +104,31 @@ def matched_pair(cell, sizes):
     return module
 
 
+def ratioed_mirror(cell, sizes):
+    ports, terminals = MIRRORS[cell]
+    size = sizes.get(cell)
+    if not isinstance(size, dict):
+        raise CircuitError(f"design/sizes.toml has no [{cell}] table")
+    body = ports.split()[-1]
+    finger = unit_finger(cell, size, body)
+    fingers = finger_count(cell, size)
+    ratio = size.get("ratio")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
+        raise CircuitError(f"{cell}: ratio = {ratio!r} is not a whole number from 1 to {MAX_RATIO}")
+    module = new_module(cell, ports)
+
+    # input device of `fingers` fingers, output device of ratio times as many
+    for device, count, (drain, gate, source) in zip(device_names(cell, size, 2), (fingers, ratio * fingers),
+                                                     terminals):
+        for k in range(count):
+            place(module, finger_name(device, k), finger, drain, gate, source, body)
+
+    # dummies
+    for k in range(DUMMIES):
+        place(module, f"D{k}", finger, body, body, body, body)
+    return module
+
+
 def ring(sizes):
     module = new_module("ring", RING_PORTS)
     for part, suffix, body in RING_PARTS:
@@ -121,9 +152,14 @@ def build(cell, sizes=None):
         return ring(sizes)
     if cell in PAIRS:
         return matched_pair(cell, sizes)
+    if cell in MIRRORS:
+        return ratioed_mirror(cell, sizes)
     if cell in ("core", "ora"):
         from . import core
         return getattr(core, cell)(sizes)
+    if cell in ("active_mirror_n", "active_mirror_p"):
+        from . import core
+        return core.active_mirror(cell, sizes)
     raise CircuitError(f"no schematic for cell {cell!r}")
 
 

@@ -1,4 +1,6 @@
+import math
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 import klayout.db as kdb
 
@@ -53,6 +55,17 @@ def _check_nets(nets, terminals):
     return nets
 
 
+def _check_devices(devices, group):
+    """Two distinct device names, neither of which is taken by the cell's dummies."""
+    if (not isinstance(devices, (tuple, list)) or len(devices) != 2
+            or not all(isinstance(d, str) and d.isidentifier() for d in devices) or devices[0] == devices[1]):
+        raise LayoutError(f"devices = {devices!r} is not two distinct names")
+    taken = [d for d in devices if d.startswith(f"{group}_dummy")]
+    if taken:
+        raise LayoutError(f"devices: {', '.join(taken)} is the name of a dummy of {group}")
+    return devices
+
+
 def _via_stack(canvas, x, y):
     """A via centred at (x, y); the caller draws its met1 and met2 landings."""
     half = rule("via.1a") / 2
@@ -67,6 +80,52 @@ def _pin_met1(canvas, li, net):
     pad = canvas.rect("met1", cut.grown(rule("m1.5")))
     canvas.label("met1", pad, net)
     return pad
+
+
+def _dummies(canvas, device, w, l, row, group, body):
+    """A one-finger dummy at x = 0 and another a diffusion break right of the row, both tied to the body.
+
+    Returns the met1 ties, which reach the cell's left and right edges. The body
+    pin sits on the left one.
+    """
+    ties = []
+    for side, x0 in (("left", 0.0), ("right", row.diffusion.left + row.diffusion.width + TIE_GAP)):
+        dummy = mos_row(canvas, device, w, l, ["top"], x0=x0)
+        canvas.note(f"{group}/dummy", *dummy.gates[0].centre)
+        pad = dummy.pads[0]
+        bar = Box(dummy.columns[0].left, pad.bottom, dummy.columns[1].right, pad.top)
+        canvas.rect("li", bar)
+        for column in dummy.columns:
+            canvas.rect("li", Box(column.left, column.top - CONTACT, column.right, pad.top))
+        outer = dummy.columns[0] if side == "left" else dummy.columns[1]
+        x = (outer.left + outer.right) / 2
+        half = rule("ct.1") / 2
+        cut = canvas.rect("mcon", Box(x - half, pad.bottom, x + half, pad.top))
+        tie = cut.grown(rule("m1.5"))
+        plate = Box(dummy.diffusion.left, min(s.bottom for s in dummy.strips), dummy.diffusion.right, tie.top)
+        canvas.rect("met1", plate)
+        ties.append(Box(plate.left, tie.bottom, plate.right, tie.top))
+        if side == "left":
+            canvas.label("met1", tie, body)
+    return ties
+
+
+def _tracks(canvas, row, track_nets, diffusion_nets):
+    """Labelled met2 tracks above the row, bottom to top, and each diffusion's met1 strip up to its track."""
+    top = row.diffusion.top
+    track_y = {net: top + TRACK_START + k * TRACK_PITCH for k, net in enumerate(track_nets)}
+    overhang = rule("via.1a") / 2 + rule("m2.5")
+    left = row.strips[0].centre[0] - overhang
+    right = row.strips[-1].centre[0] + overhang
+    for net in track_nets:
+        y = track_y[net]
+        canvas.rect("met2", Box(left, y, right, y + TRACK))
+        canvas.label("met2", Box(left, y, left + TRACK, y + TRACK), net)
+    for strip, net in zip(row.strips, diffusion_nets):
+        centre = (strip.left + strip.right) / 2
+        y = track_y[net] + TRACK / 2
+        canvas.rect("met1", Box(strip.left, strip.bottom, strip.right, y + rule("via.1a") / 2 + rule("via.5a")))
+        _via_stack(canvas, centre, y)
 
 
 def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
@@ -112,43 +171,8 @@ def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
     for gate, owner in zip(row.gates, order):
         canvas.note(f"{group}/{owner}", *gate.centre)
 
-    # DUMMIES
-    ties = []
-    for side, x0 in (("left", 0.0), ("right", x_active + row.diffusion.width + TIE_GAP)):
-        dummy = mos_row(canvas, device, w, l, ["top"], x0=x0)
-        canvas.note(f"{group}/dummy", *dummy.gates[0].centre)
-        pad = dummy.pads[0]
-        bar = Box(dummy.columns[0].left, pad.bottom, dummy.columns[1].right, pad.top)
-        canvas.rect("li", bar)
-        for column in dummy.columns:
-            canvas.rect("li", Box(column.left, column.top - CONTACT, column.right, pad.top))
-        outer = dummy.columns[0] if side == "left" else dummy.columns[1]
-        x = (outer.left + outer.right) / 2
-        half = rule("ct.1") / 2
-        cut = canvas.rect("mcon", Box(x - half, pad.bottom, x + half, pad.top))
-        tie = cut.grown(rule("m1.5"))
-        plate = Box(dummy.diffusion.left, min(s.bottom for s in dummy.strips), dummy.diffusion.right, tie.top)
-        canvas.rect("met1", plate)
-        ties.append(Box(plate.left, tie.bottom, plate.right, tie.top))
-        if side == "left":
-            canvas.label("met1", tie, body)
-
-    # SOURCE AND DRAIN TRACKS
-    top = row.diffusion.top
-    track_nets = [nets["da"], nets["s"], nets["db"]]
-    track_y = {net: top + TRACK_START + k * TRACK_PITCH for k, net in enumerate(track_nets)}
-    overhang = rule("via.1a") / 2 + rule("m2.5")
-    left = row.strips[0].centre[0] - overhang
-    right = row.strips[-1].centre[0] + overhang
-    for net in track_nets:
-        y = track_y[net]
-        canvas.rect("met2", Box(left, y, right, y + TRACK))
-        canvas.label("met2", Box(left, y, left + TRACK, y + TRACK), net)
-    for strip, net in zip(row.strips, diffusion_nets):
-        centre = (strip.left + strip.right) / 2
-        y = track_y[net] + TRACK / 2
-        canvas.rect("met1", Box(strip.left, strip.bottom, strip.right, y + rule("via.1a") / 2 + rule("via.5a")))
-        _via_stack(canvas, centre, y)
+    ties = _dummies(canvas, device, w, l, row, group, body)
+    _tracks(canvas, row, [nets["da"], nets["s"], nets["db"]], diffusion_nets)
 
     # GATE BUSES
     pads_a = [pad for pad, owner in zip(row.pads, order) if owner == a]
@@ -169,6 +193,97 @@ def matched_pair(layout, name, device, w, l, fingers, devices=("MA", "MB"),
     unit = dict(w=w, l=l, fingers=fingers)
     parts = [Device(a, device, nets={"d": nets["da"], "g": nets["ga"], "s": nets["s"], "b": body}, **unit),
              Device(b, device, nets={"d": nets["db"], "g": nets["gb"], "s": nets["s"], "b": body}, **unit)]
+    parts += [Device(f"{group}_dummy{k}", device, w, l, 1, {"d": body, "g": body, "s": body, "b": body}, dummy=True)
+              for k in range(2)]
+    return _finish(canvas, parts, polarity, ties)
+
+
+MAX_RATIO = 8
+
+
+def mirror_order(ratio, input_fingers):
+    """Finger order of a ratioed mirror row, "in" or "out" for each finger, and which
+    diffusions are drains, left to right.
+
+    The row is a palindrome of drain-sharing finger pairs, with a lone output finger
+    at each end where the pair counts need it. The input pairs are spread through
+    the row, and one that falls midway between two positions takes the outer one.
+    """
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
+        raise LayoutError(f"ratio={ratio!r}: must be a whole number from 1 to {MAX_RATIO}")
+    if isinstance(input_fingers, bool) or not isinstance(input_fingers, int) or input_fingers < 1:
+        raise LayoutError(f"input_fingers={input_fingers!r}: must be a whole number of at least 1")
+    if input_fingers % 2:
+        raise LayoutError(f"input_fingers={input_fingers}: an odd input device cannot be placed symmetrically in "
+                          "one row with shared diffusion, because two fingers that share a drain belong to one "
+                          "device; give an even number")
+    input_pairs = input_fingers // 2
+    output_pairs = input_fingers * ratio // 2
+    lone = (input_pairs % 2 == 1) and (output_pairs % 2 == 1)
+    if lone:
+        output_pairs -= 1
+    units = input_pairs + output_pairs
+    half = units // 2
+    sequence = ["out"] * units
+    for k in range(input_pairs // 2):
+        # centre of the k-th of input_pairs equal spans of the row, rounded in exact arithmetic
+        position = math.ceil(Fraction((2 * k + 1) * units, 2 * input_pairs) - 1)
+        sequence[position] = sequence[units - 1 - position] = "in"
+    if units % 2:
+        sequence[half] = "in" if input_pairs % 2 else "out"
+
+    order = [owner for owner in sequence for _ in range(2)]
+    if lone:
+        order = ["out"] + order + ["out"]
+    # the lone fingers put drains at the row's ends, otherwise the ends are sources
+    drains = [(i % 2 == 0) == lone for i in range(len(order) + 1)]
+    return order, drains
+
+
+def ratioed_mirror(layout, name, device, w, l, ratio, input_fingers=2, devices=("MI", "MO"),
+                   nets=None, group=None, kit=KIT):
+    """An input device of `input_fingers` fingers and an output device of `ratio` times as many,
+    in one common-centroid row with shared diffusion and a dummy at each end.
+
+    Gate and source are common, the drains separate, and the input is not
+    diode-connected here. Drains and source run on met2 tracks above the row and
+    the gate on a met1 bus below it. Every terminal ends on a labelled metal pin,
+    the body on the left dummy's plate, and the dummies reach the cell's left and
+    right edges on met1 for a guard ring to take.
+    """
+    check_kit(kit)
+    check_mos(device, w, l, 1, kit)
+    order, drains = mirror_order(ratio, input_fingers)
+    nets = _check_nets(nets or {"din": "din", "dout": "dout", "g": "g", "s": "s"}, ("din", "dout", "g", "s"))
+    group = group or name
+    _check_devices(devices, group)
+    polarity = DEVICES[device]["polarity"]
+    body = BODY[polarity]
+    canvas = Canvas(layout, name)
+    owners = {"in": devices[0], "out": devices[1]}
+    drain_nets = {"in": nets["din"], "out": nets["dout"]}
+
+    # a drain diffusion belongs to the finger on its left, or at the row's left end to the first finger
+    diffusion_nets = [drain_nets[order[max(i - 1, 0)]] if drain else nets["s"] for i, drain in enumerate(drains)]
+
+    # ACTIVE ROW
+    x_active = row_length(1, l) + TIE_GAP
+    row = mos_row(canvas, device, w, l, ["bottom"] * len(order), x0=x_active)
+    for gate, owner in zip(row.gates, order):
+        canvas.note(f"{group}/{owners[owner]}", *gate.centre)
+
+    ties = _dummies(canvas, device, w, l, row, group, body)
+    _tracks(canvas, row, [nets["din"], nets["s"], nets["dout"]], diffusion_nets)
+
+    # GATE BUS
+    half = rule("ct.1") / 2
+    cuts = [canvas.rect("mcon", Box(p.centre[0] - half, p.bottom, p.centre[0] + half, p.top)) for p in row.pads]
+    bus = canvas.rect("met1", Box(cuts[0].left - rule("m1.5"), cuts[0].bottom - rule("m1.5"),
+                                  cuts[-1].right + rule("m1.5"), cuts[0].top + rule("m1.5")))
+    canvas.label("met1", Box(bus.left, bus.bottom, bus.left + MET1_PAD, bus.top), nets["g"])
+
+    parts = [Device(owners[side], device, w, l, order.count(side),
+                    {"d": drain_nets[side], "g": nets["g"], "s": nets["s"], "b": body}) for side in ("in", "out")]
     parts += [Device(f"{group}_dummy{k}", device, w, l, 1, {"d": body, "g": body, "s": body, "b": body}, dummy=True)
               for k in range(2)]
     return _finish(canvas, parts, polarity, ties)
