@@ -32,7 +32,8 @@ ACTIVE_MIRROR_WIRING = {
     "active_mirror_p": {
         "MI": ("in", "gate", "vdd", "vdd"), "MO": ("out", "gate", "vdd", "vdd"),
         "MS": ("in", "nbias", "vss", "vss"), "MR": ("out", "nbias", "vss", "vss"),
-        "MA": ("nd", "in", "t", "vss"), "MB": ("gate", "ref", "t", "vss"), "MT": ("t", "nbias", "vss", "vss"),
+        "MA": ("xa", "in", "t", "vss"), "MAC": ("nd", "in", "xa", "vss"),
+        "MB": ("xb", "ref", "t", "vss"), "MBC": ("gate", "ref", "xb", "vss"), "MT": ("t", "nbias", "vss", "vss"),
         "ML": ("nd", "nd", "vdd", "vdd"), "MM": ("gate", "nd", "vdd", "vdd"),
     },
     "active_mirror_n": {

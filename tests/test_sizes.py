@@ -234,6 +234,6 @@ def test_active_mirror_standing_current_copies_the_bias_diodes():
 
 def test_active_mirror_tables_in_the_file():
     table = tomllib.loads(sizes.sizes_text())
-    assert sorted(table["active_mirror_p"]) == sorted(["MI", "MO", "MS", "MR", "MA", "MB", "MT", "ML", "MM", "CC"])
+    assert sorted(table["active_mirror_p"]) == sorted(["MI", "MO", "MS", "MR", "MA", "MAC", "MB", "MBC", "MT", "ML", "MM", "CC"])
     assert table["active_mirror_n"]["MI"]["fingers"] == 2
     assert table["active_mirror_p"]["MI"]["fingers"] == 1

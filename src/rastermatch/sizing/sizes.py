@@ -168,16 +168,21 @@ def active_mirror_sizes(core):
     systematic offset follows the mirror across corners."""
     p = {}  # PMOS mirror on an NMOS expander drain
 
-    # mirror: one finger each; a wider lvt pfet leaks enough at fs 85 C to pull the gate to the
-    # amplifier's upper limit at 1 nA
-    p["MI"] = choice(PFET, 1.0, 2.0, 1, "mirror input, sources the expander current and the standing current into in")
+    # mirror: one finger each, a third of a square; a wider lvt pfet needs so little Vsg at fs 85 C
+    # that the gate rises to where the amplifier's load leaves its saturation
+    p["MI"] = choice(PFET, 1.0, 3.0, 1, "mirror input, sources the expander current and the standing current into in")
     p["MO"] = copy(p["MI"], "MI", "mirror output")
     p["MS"] = times(core["BN"], "BN", STANDING_UNITS, "standing current sink on in")
     p["MR"] = copy(p["MS"], "MS", "standing current sink on out, takes the standing current back out of the copy")
 
-    # amplifier: NMOS pair into a pfet mirror, output on the gate of MI and MO
-    p["MA"] = choice(NFET, 2.0, 8.0, 1, "amplifier input on in, on the diode side")
-    p["MB"] = copy(p["MA"], "MA", "amplifier input on ref")
+    # amplifier: NMOS pair into a pfet mirror, output on the gate of MI and MO. Each input device
+    # is a self-cascode, a wide short device on the same gate above it, because the long nfet's
+    # own output conductance left the amplifier a gain near 100 and the input node up to 1.8 mV
+    # from vref; a longer single device gained almost nothing.
+    p["MA"] = choice(NFET, 2.0, 8.0, 1, "amplifier input on in, on the diode side, lower half")
+    p["MAC"] = choice(NFET, 4.0, 1.0, 1, "amplifier input on in, upper half of the self-cascode")
+    p["MB"] = copy(p["MA"], "MA", "amplifier input on ref, lower half")
+    p["MBC"] = copy(p["MAC"], "MAC", "amplifier input on ref, upper half of the self-cascode")
     p["MT"] = choice(NFET, 2.0, 4.0, 1, "amplifier tail of about Iq_ref/2")
     p["ML"] = choice(PFET, 0.42, 12.0, 1, "amplifier mirror diode; long, so that the gate swing reaches MI's off state")
     p["MM"] = copy(p["ML"], "ML", "amplifier mirror output, drives the gate")
