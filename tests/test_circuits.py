@@ -42,7 +42,8 @@ ACTIVE_MIRROR_WIRING = {
         "MA": ("na", "in", "t", "vss"), "MB": ("nb", "ref", "t", "vss"), "MT": ("t", "nbias", "vss", "vss"),
         "MLA": ("na", "na", "vdd", "vdd"), "MLB": ("nb", "nb", "vdd", "vdd"),
         "MP": ("gate", "na", "vdd", "vdd"), "MQ": ("nc", "nb", "vdd", "vdd"),
-        "MD": ("nc", "nc", "vss", "vss"), "MN": ("gate", "nc", "vss", "vss"),
+        "MD": ("xd", "nc", "vss", "vss"), "MDC": ("nc", "nc", "xd", "vss"),
+        "MN": ("xn", "nc", "vss", "vss"), "MNC": ("gate", "nc", "xn", "vss"),
     },
 }
 # at code 0 the compressor sources sit on the rails, as the core study wired them
@@ -220,7 +221,9 @@ def test_active_mirror_follows_sizes_and_wiring(cell):
 def test_active_mirror_ratioed_devices_are_unit_fingers(cell):
     # the mirror pair and the standing current pair each copy one finger size
     table = SIZES[cell]
-    for first, second in (("MI", "MO"), ("MS", "MR"), ("MA", "MB")):
+    pairs = [("MI", "MO"), ("MS", "MR"), ("MA", "MB")]
+    pairs += [("MAC", "MBC")] if "MAC" in table else [("MD", "MN"), ("MDC", "MNC"), ("MLA", "MLB")]
+    for first, second in pairs:
         assert {k: v for k, v in table[first].items() if k != "role"} == \
             {k: v for k, v in table[second].items() if k != "role"}
     unit = SIZES["core"]["BN" if table["MS"]["device"].startswith("nfet") else "BP"]

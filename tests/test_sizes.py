@@ -212,15 +212,15 @@ def test_ora_table_in_the_file():
 
 # ACTIVE MIRRORS
 def test_active_mirror_current_by_hand():
-    # PMOS cell: tail 2/4 against BN 2/2 is 15 nA, and two standing pairs of 2 BN copies are 120 nA.
-    # NMOS cell: the same tail, its two copy branches of 7.5 nA each, and 2 x 2 BP copies.
+    # PMOS cell: tail 2/16 against BN 2/2 is 3.75 nA, and two standing pairs of 2 BN copies are 120 nA.
+    # NMOS cell: the same tail, its two copy branches of 1.875 nA each, and 2 x 2 BP copies.
     core = sizes.core_sizes()
     mirrors = sizes.active_mirror_sizes(core)
-    assert sizes.active_mirror_current(mirrors["active_mirror_p"], core, 30) == pytest.approx(135)
-    assert sizes.active_mirror_current(mirrors["active_mirror_n"], core, 30) == pytest.approx(150)
+    assert sizes.active_mirror_current(mirrors["active_mirror_p"], core, 30) == pytest.approx(123.75)
+    assert sizes.active_mirror_current(mirrors["active_mirror_n"], core, 30) == pytest.approx(127.5)
     text = sizes.sizes_text()
-    assert "12 active mirror cells, 6 of each kind, draw 1710 nA" in text
-    assert "One cell draws 135 nA" in text and "One cell draws 150 nA" in text
+    assert "12 active mirror cells, 6 of each kind, draw 1507.5 nA" in text
+    assert "One cell draws 123.75 nA" in text and "One cell draws 127.5 nA" in text
 
 
 def test_active_mirror_standing_current_copies_the_bias_diodes():

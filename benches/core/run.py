@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from rastermatch.checks import CheckError, fft, step
+from rastermatch.checks.loop import double_injection, margins, read_complex
 from rastermatch.kit import model_library as kit_library
 
 HERE = Path(__file__).resolve().parent
@@ -587,67 +588,6 @@ def injections(tag, loops):
     return "\n".join(lines)
 
 
-def read_complex(path, count):
-    if not path.is_file():
-        raise BenchError(f"ngspice output {path.name} is missing")
-    rows = path.read_text().splitlines()[1:]
-    if not any(row.strip() for row in rows):
-        raise BenchError(f"{path.name}: no rows")
-    try:
-        data = np.loadtxt(rows, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: a value that is not a finite number")
-    if data.shape[1] != 1 + 2 * count:
-        raise BenchError(f"{path.name}: {data.shape[1]} columns where {1 + 2 * count} were expected")
-    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
-
-
-def double_injection(frequency, voltage_run, current_run):
-    """Loop gain T (negative feedback, so T > 0 at DC) from Middlebrook's two injections."""
-    x_v, f_v, _ = voltage_run
-    _, _, i_probe = current_run
-    tv = -x_v / f_v
-    forward = -i_probe
-    # written with 1/Ti, which is exactly zero where an ideal source drives the break
-    inverse_ti = forward / (1 - forward)
-    return (tv - inverse_ti) / (1 + (tv + 2) * inverse_ti)
-
-
-def margins(frequency, gain):
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 2:
-        raise BenchError(f"{frequency.size} frequencies against {gain.size} loop gains")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise BenchError("the loop gain or its frequencies hold NaN or inf")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise BenchError("the frequencies do not rise from above 0")
-    magnitude = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude[0] <= 1:
-        raise BenchError("the loop gain is below 1 at the lowest frequency")
-    if gain[0].real <= 0:
-        raise BenchError("the loop feeds back positively at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if not len(below):
-        raise BenchError("the loop gain never falls below 1")
-    k = below[0]
-    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    unity = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-    margin = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
-    crossing = np.nonzero(phase <= -180)[0]
-    gain_margin = math.inf
-    if len(crossing):
-        # interpolated like the unity crossing, because the first point past -180 overstates the margin
-        j = crossing[0]
-        share = (-180 - phase[j - 1]) / (phase[j] - phase[j - 1])
-        gain_margin = -20 * ((1 - share) * math.log10(magnitude[j - 1]) + share * math.log10(magnitude[j]))
-    return {"dc_gain_db": 20 * math.log10(magnitude[0]), "unity_hz": unity, "phase_margin": margin,
-            "gain_margin_db": gain_margin}
-
-
 SETTLE_RAMP = 100e-6
 SETTLE_STOP = 400e-6
 SETTLE_STEP = 1e-6
@@ -738,9 +678,12 @@ def loop_bench(point, folder, core, load=0.0, drive=0.0, loops=("vsp regulator",
     figures = {"iq_ratio": sum(read_scalars(folder / f"{point.tag}_n1.txt").values()) / IQ_REF}
     for name in loops:
         stem = f"{point.tag}_{name.split()[0].lower()}"
-        frequency, voltage_run = read_complex(folder / f"{stem}_v.txt", 3)
-        _, current_run = read_complex(folder / f"{stem}_i.txt", 3)
-        figures[name] = margins(frequency, double_injection(frequency, voltage_run, current_run))
+        try:
+            frequency, voltage_run = read_complex(folder / f"{stem}_v.txt", 3)
+            _, current_run = read_complex(folder / f"{stem}_i.txt", 3)
+            figures[name] = margins(frequency, double_injection(frequency, voltage_run, current_run))
+        except CheckError as error:
+            raise BenchError(f"{point.label}: {error}") from None
     return figures
 
 

@@ -108,8 +108,10 @@ ACTIVE_MIRRORS = {  # cell: ports, transistors as device: kit device, drain, gat
         "MLB": ("pfet_01v8_lvt", "nb", "nb", "vdd", "vdd"),
         "MP": ("pfet_01v8_lvt", "gate", "na", "vdd", "vdd"),
         "MQ": ("pfet_01v8_lvt", "nc", "nb", "vdd", "vdd"),
-        "MD": ("nfet_01v8_lvt", "nc", "nc", "vss", "vss"),
-        "MN": ("nfet_01v8_lvt", "gate", "nc", "vss", "vss"),
+        "MD": ("nfet_01v8_lvt", "xd", "nc", "vss", "vss"),
+        "MDC": ("nfet_01v8_lvt", "nc", "nc", "xd", "vss"),
+        "MN": ("nfet_01v8_lvt", "xn", "nc", "vss", "vss"),
+        "MNC": ("nfet_01v8_lvt", "gate", "nc", "xn", "vss"),
     }),
 }
 ACTIVE_MIRROR_CAPACITORS = {"CC": ("gate", "in")}

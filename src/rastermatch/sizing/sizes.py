@@ -168,9 +168,10 @@ def active_mirror_sizes(core):
     systematic offset follows the mirror across corners."""
     p = {}  # PMOS mirror on an NMOS expander drain
 
-    # mirror: one finger each, a third of a square; a wider lvt pfet needs so little Vsg at fs 85 C
-    # that the gate rises to where the amplifier's load leaves its saturation
-    p["MI"] = choice(PFET, 1.0, 3.0, 1, "mirror input, sources the expander current and the standing current into in")
+    # mirror: one finger each of two thirds of a square. A wider lvt pfet needs so little Vsg at
+    # fs 85 C and 1 nA that the gate rises to where the amplifier's load leaves saturation, and a
+    # narrower one needs so much at sf -20 C and 1 uA that the input pair leaves it.
+    p["MI"] = choice(PFET, 2.0, 3.0, 1, "mirror input, sources the expander current and the standing current into in")
     p["MO"] = copy(p["MI"], "MI", "mirror output")
     p["MS"] = times(core["BN"], "BN", STANDING_UNITS, "standing current sink on in")
     p["MR"] = copy(p["MS"], "MS", "standing current sink on out, takes the standing current back out of the copy")
@@ -183,8 +184,13 @@ def active_mirror_sizes(core):
     p["MAC"] = choice(NFET, 4.0, 1.0, 1, "amplifier input on in, upper half of the self-cascode")
     p["MB"] = copy(p["MA"], "MA", "amplifier input on ref, lower half")
     p["MBC"] = copy(p["MAC"], "MAC", "amplifier input on ref, upper half of the self-cascode")
-    p["MT"] = choice(NFET, 2.0, 4.0, 1, "amplifier tail of about Iq_ref/2")
-    p["ML"] = choice(PFET, 0.42, 12.0, 1, "amplifier mirror diode; long, so that the gate swing reaches MI's off state")
+    # The tail is an eighth of Iq_ref. The step on the output overshoots by about the ratio of the
+    # amplifier's transconductance to the mirror's, because the Miller capacitor passes the fast
+    # part of the step to the gate and the amplifier then adds its own; a tail of Iq_ref/2
+    # gave 26 to 39 % at 1 nA.
+    p["MT"] = choice(NFET, 2.0, 16.0, 1, "amplifier tail of about Iq_ref/8")
+    p["ML"] = choice(PFET, 0.42, 20.0, 1, "amplifier mirror diode; narrow and long, so that its Vsg stays clear of "
+                     "the lvt pfet's off state at fs 85 C")
     p["MM"] = copy(p["ML"], "ML", "amplifier mirror output, drives the gate")
     p["CC"] = choice(MIM, 8.0, 8.0, 1, "Miller capacitor, gate to in")
 
@@ -197,13 +203,17 @@ def active_mirror_sizes(core):
     # amplifier: NMOS pair, pfet diodes and copies, and an nfet mirror that balances the output
     n["MA"] = choice(NFET, 2.0, 8.0, 1, "amplifier input on in")
     n["MB"] = copy(n["MA"], "MA", "amplifier input on ref")
-    n["MT"] = choice(NFET, 2.0, 4.0, 1, "amplifier tail of about Iq_ref/2")
+    n["MT"] = copy(p["MT"], "the PMOS cell's MT", "amplifier tail of about Iq_ref/8")
     n["MLA"] = choice(PFET, 0.42, 4.0, 1, "pfet diode under MA")
     n["MLB"] = copy(n["MLA"], "MLA", "pfet diode under MB")
     n["MP"] = copy(n["MLA"], "MLA", "copy of MA's current into the gate")
     n["MQ"] = copy(n["MLA"], "MLA", "copy of MB's current into MD")
-    n["MD"] = choice(NFET, 0.42, 4.0, 1, "nfet diode of the output mirror")
-    n["MN"] = copy(n["MD"], "MD", "nfet mirror output, takes MB's current from the gate")
+    # output mirror: self-cascodes as in the PMOS cell's input pair, because MN's drain follows
+    # the gate of MI, up to 90 mV away from MD's, and a plain MN left the input node 1.6 mV from vref
+    n["MD"] = choice(NFET, 0.42, 4.0, 1, "nfet diode of the output mirror, lower half")
+    n["MDC"] = choice(NFET, 2.0, 1.0, 1, "nfet diode of the output mirror, upper half of the self-cascode")
+    n["MN"] = copy(n["MD"], "MD", "nfet mirror output, takes MB's current from the gate, lower half")
+    n["MNC"] = copy(n["MDC"], "MDC", "nfet mirror output, upper half of the self-cascode")
     n["CC"] = choice(MIM, 8.0, 8.0, 1, "Miller capacitor, gate to in")
     return {"active_mirror_p": p, "active_mirror_n": n}
 
