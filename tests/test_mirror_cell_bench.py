@@ -45,6 +45,28 @@ def test_least_vds_and_margin_in_either_order(order):
     assert (margin, margin_device) == (pytest.approx(0.05), "xma_1")
 
 
+def wired(instance, drain, gate, source):
+    return run.core.Device(instance, "nfet_01v8_lvt", drain, gate, source, "vss", 1.0, 1.0, "xcell")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturated_headroom_leaves_out_the_lower_half_in_either_order(order):
+    # xma_1 under xmac_1 on the same gate is a lower half; xmt_1 has the next smallest margin
+    devices = [wired("xma_1", "xa", "in", "t"), wired("xmac_1", "nd", "in", "xa"), wired("xmt_1", "t", "nb", "vss"),
+               wired("xmb_1", "gate", "ref", "t")][::order]
+    rows = [("xma_1", 0.05, 0.04), ("xmac_1", 0.50, 0.10), ("xmt_1", 0.20, 0.15), ("xmb_1", 0.40, 0.10)]
+    assert run.self_cascode_lower_halves(devices) == {"xma_1"}
+    margin, where = run.saturated_headroom(devices, device_values(rows))
+    assert (margin, where) == (pytest.approx(0.05), "xmt_1")
+
+
+def test_saturated_headroom_of_lower_halves_alone_fails():
+    # two devices on one gate, each the other's lower half
+    devices = [wired("xma_1", "x", "g", "y"), wired("xmb_1", "y", "g", "x")]
+    with pytest.raises(BenchError, match="lower half"):
+        run.saturated_headroom(devices, device_values([("xma_1", 0.1, 0.05), ("xmb_1", 0.1, 0.05)]))
+
+
 def test_headroom_without_a_vector_fails():
     values = device_values([("xma_1", 0.3, 0.1)])
     values.pop(f"@{device('xma_1').internal}[vdsat]".lower())

@@ -279,6 +279,22 @@ def least_headroom(devices, values):
     return (vds, vds_device), (margin, margin_device)
 
 
+def self_cascode_lower_halves(devices):
+    """Devices whose drain is the source of another device on the same gate. Such a lower half
+    works near triode by design, so its margin above vdsat says nothing of the cell's headroom."""
+    return {d.instance for d in devices
+            if any(e is not d and e.gate == d.gate and e.source == d.drain for e in devices)}
+
+
+def saturated_headroom(devices, values):
+    """Smallest |Vds| - |Vdsat|, with its device, over the devices outside the self-cascodes' lower halves."""
+    lower = self_cascode_lower_halves(devices)
+    rest = [d for d in devices if d.instance not in lower]
+    if not rest:
+        raise BenchError("every transistor of the cell is the lower half of a self-cascode")
+    return least_headroom(rest, values)[1]
+
+
 def check_state(point, offset, gate, where="at the operating point"):
     """Refuse a false operating point: the input node far from vref or the gate outside the supply."""
     if not math.isfinite(offset) or abs(offset) > FALSE_INPUT_OFFSET:
@@ -306,11 +322,13 @@ def op_figures(setup, point, folder, devices):
     if abs(nodes["input"] / point.current - 1) > 1e-6:
         raise BenchError(f"{point.label}: the input source drove {nodes['input']:.6g} A")
     check_state(point, nodes["offset"], nodes["gate"])
-    (vds, vds_device), (margin, margin_device) = least_headroom(
-        devices, core.read_scalars(folder / f"{point.tag}_devices.txt"))
+    values = core.read_scalars(folder / f"{point.tag}_devices.txt")
+    (vds, vds_device), (margin, margin_device) = least_headroom(devices, values)
+    saturated, saturated_device = saturated_headroom(devices, values)
     return dict(nodes, own=own_current(setup.kind.copies_from_supply, nodes["supply"], nodes["input"],
                                        nodes["output"]),
-                least_vds=vds, least_vds_device=vds_device, least_margin=margin, least_margin_device=margin_device)
+                least_vds=vds, least_vds_device=vds_device, least_margin=margin, least_margin_device=margin_device,
+                saturated_margin=saturated, saturated_margin_device=saturated_device)
 
 
 def loop_figures(setup, point, folder, operating):
@@ -597,6 +615,8 @@ def report(results, cells, currents):
         ("op", "Smallest \\|Vds\\| / smallest \\|Vds\\| - \\|Vdsat\\| over the cell's transistors (mV, device)",
          lambda f: f"{millivolts(f['least_vds'])} ({f['least_vds_device']}) / "
                    f"{millivolts(f['least_margin'])} ({f['least_margin_device']})"),
+        ("op", "Smallest \\|Vds\\| - \\|Vdsat\\| outside the lower halves of the self-cascodes (mV, device)",
+         lambda f: f"{millivolts(f['saturated_margin'])} ({f['saturated_margin_device']})"),
         ("loop", "Loop gain at MA's gate: phase margin (deg) / unity-gain frequency (kHz) / DC loop gain (dB) / "
                  "gain margin (dB)",
          lambda f: f"{f['phase_margin']:.1f} / {f['unity_hz'] / 1e3:.3g} / {f['dc_gain_db']:.0f} / "
