@@ -51,10 +51,11 @@ def wired(instance, drain, gate, source):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_saturated_headroom_leaves_out_the_lower_half_in_either_order(order):
-    # xma_1 under xmac_1 on the same gate is a lower half; xmt_1 has the next smallest margin
+    # xma_1 under xmac_1 on the same gate is a lower half and xml_1 a diode; xmt_1 has the next smallest margin
     devices = [wired("xma_1", "xa", "in", "t"), wired("xmac_1", "nd", "in", "xa"), wired("xmt_1", "t", "nb", "vss"),
-               wired("xmb_1", "gate", "ref", "t")][::order]
-    rows = [("xma_1", 0.05, 0.04), ("xmac_1", 0.50, 0.10), ("xmt_1", 0.20, 0.15), ("xmb_1", 0.40, 0.10)]
+               wired("xmb_1", "gate", "ref", "t"), wired("xml_1", "nd", "nd", "vdd")][::order]
+    rows = [("xma_1", 0.05, 0.04), ("xmac_1", 0.50, 0.10), ("xmt_1", 0.20, 0.15), ("xmb_1", 0.40, 0.10),
+            ("xml_1", 0.30, 0.29)]
     assert run.self_cascode_lower_halves(devices) == {"xma_1"}
     margin, where = run.saturated_headroom(devices, device_values(rows))
     assert (margin, where) == (pytest.approx(0.05), "xmt_1")
@@ -63,7 +64,7 @@ def test_saturated_headroom_leaves_out_the_lower_half_in_either_order(order):
 def test_saturated_headroom_of_lower_halves_alone_fails():
     # two devices on one gate, each the other's lower half
     devices = [wired("xma_1", "x", "g", "y"), wired("xmb_1", "y", "g", "x")]
-    with pytest.raises(BenchError, match="lower half"):
+    with pytest.raises(BenchError, match="diode or the lower half"):
         run.saturated_headroom(devices, device_values([("xma_1", 0.1, 0.05), ("xmb_1", 0.1, 0.05)]))
 
 

@@ -287,11 +287,12 @@ def self_cascode_lower_halves(devices):
 
 
 def saturated_headroom(devices, values):
-    """Smallest |Vds| - |Vdsat|, with its device, over the devices outside the self-cascodes' lower halves."""
+    """Smallest |Vds| - |Vdsat|, with its device, over the devices that must saturate: every one but
+    the diodes, which saturate by their connection, and the self-cascodes' lower halves."""
     lower = self_cascode_lower_halves(devices)
-    rest = [d for d in devices if d.instance not in lower]
+    rest = [d for d in devices if d.instance not in lower and d.drain != d.gate]
     if not rest:
-        raise BenchError("every transistor of the cell is the lower half of a self-cascode")
+        raise BenchError("every transistor of the cell is a diode or the lower half of a self-cascode")
     return least_headroom(rest, values)[1]
 
 
@@ -615,7 +616,7 @@ def report(results, cells, currents):
         ("op", "Smallest \\|Vds\\| / smallest \\|Vds\\| - \\|Vdsat\\| over the cell's transistors (mV, device)",
          lambda f: f"{millivolts(f['least_vds'])} ({f['least_vds_device']}) / "
                    f"{millivolts(f['least_margin'])} ({f['least_margin_device']})"),
-        ("op", "Smallest \\|Vds\\| - \\|Vdsat\\| outside the lower halves of the self-cascodes (mV, device)",
+        ("op", "Smallest \\|Vds\\| - \\|Vdsat\\| of the devices that must saturate, diodes and self-cascode lower halves left out (mV, device)",
          lambda f: f"{millivolts(f['saturated_margin'])} ({f['saturated_margin_device']})"),
         ("loop", "Loop gain at MA's gate: phase margin (deg) / unity-gain frequency (kHz) / DC loop gain (dB) / "
                  "gain margin (dB)",
