@@ -3,7 +3,7 @@ Review findings and their coverage
 
 This table tracks the findings of the plan's reviews in 'Design review of the architecture' (sections Findings, Review of the revised core plan and Review of the centred stack), together with the two cases of a second review of the plan (section Second review). The numbers R1 to R21 follow that document. R22 is our own, for a point that the architecture raises about the ORA. Each row gives the failing case in our own terms, the change to the plan, the test, bench, spec row or run that must cover it, and whether that cover exists in the repository.
 
-At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring) and the cells pair, ring, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml), the sympy derivations of the thesis equations, and the core with its replica, rail regulators and ORAs on the schematic (doc/core_study.md) exist, with sizes written by the sizing code and netlists by the Hdl21 modules. Nothing else of the block exists yet. Sign-off has no thd, ac, cmrr, gain, ref, startup, drift or model bench yet (the core study's benches are its own), no expander mirrors, Vgain buffers or reference, and the core and ORAs are not yet in logamp's sign-off. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows, faults of parts that do not exist and the core study's missed targets are listed there as comments only.
+At present the repository holds the layout primitives (MOS row, matched pair with dummies, guard ring, ratioed mirror) and the cells pair, ring, mirror, cmp_pair_n and cmp_pair_p, signed off for DRC, LVS with sizes and extraction. Our centroid and guard-ring checks run as the layout bench of logamp. Its spec rows centroid and guard_rings are met, and the faults ring_removed and pair_off_centroid are caught. The device characterisation (design/devices.toml), the sympy derivations of the thesis equations, and the core with its replica, rail regulators and ORAs on the schematic (doc/core_study.md) exist, with sizes written by the sizing code and netlists by the Hdl21 modules. Nothing else of the block exists yet. Sign-off has no thd, ac, cmrr, gain, ref, startup, drift or model bench yet (the core study's benches are its own), no Vgain buffers or reference, and the core and ORAs are not yet in logamp's sign-off. The two active mirror cells exist on the schematic with a bench of their own (doc/core_study.md, section Active mirror cells), but not yet in the core. Where a row is not covered, the last column names the entry of signoff/pending that stands for it. Stretch rows, faults of parts that do not exist and the core study's missed targets are listed there as comments only.
 
 Findings
 --------
@@ -95,7 +95,7 @@ Findings
      - At fs -20 C an NMOS diode at peak current needs about 0.51 V while Vref (then vsp/2) is 0.36 V. At ss and sf -20 C an N and a P diode at 0.5 uA need 1.12 V, and 1.29 V with two cascodes, out of 1.2 V.
      - Each expander drain feeds an active mirror input, an amplifier that holds the drain at Vref and drives a mirror gate that is not diode-connected. Outputs come from mirror outputs only, into a load held at the exported vref.
      - Drain-voltage table of the expander issue at 15 corner-temperatures, and the thd bench.
-     - No. Pending row ``logamp:spec:thd``.
+     - Partly. The active mirror cells (netlist/active_mirror_p.spice and netlist/active_mirror_n.spice) hold their input node within 0.62 mV of vref from 1 nA to 0.5 uA (0.84 mV over a sweep to 1 uA) at all 15 corner-temperatures on the cell bench ``benches/mirror_cell/run.py`` (doc/core_study.md, section Active mirror cells). They are not in the core yet, so the drain-voltage table and the thd bench stay open. Pending row ``logamp:spec:thd``.
    * - R14. PTAT core kappa puts IA high
      - high
      - IA = Ut ln(P9/P8) / (kappa R2) with kappa 0.73 to 0.89 over four geometries at tt 27 C and 100 nA. IA lands 10 to 18 % high, failing ia_error (10 %), and the top code moves 2.0 to 3.5 dB.
@@ -131,7 +131,7 @@ Findings
      - With its gate at 0.6 V, 15 nA and L = 8 um, a PMOS input device needs 0.632 to 0.655 V of Vsg at sf -20 C, leaving -32 to -55 mV for a tail that needs about 87 mV.
      - Amplifiers that sense a node held at Vref (the ORAs and the mirror amplifiers) use an NMOS input pair, which leaves 0.13 to 0.25 V for its tail.
      - Headroom tables of the ORA issue and of the expander issue.
-     - Yes for the ORA, on the schematic. The ORA has an NMOS 2/8 pair, and ``benches/core/run.py op`` gives its tail at least 153 mV of Vds (116 mV above Vdsat) and every ORA device that is not a diode at least 153 mV at zero input and +/-1 uA, at all 15 corner-temperatures (doc/core_study.md, section The ORA). The expander's mirror amplifiers do not exist yet.
+     - Yes for the ORA and the mirror amplifiers, on the schematic. The ORA has an NMOS 2/8 pair, and ``benches/core/run.py op`` gives its tail at least 153 mV of Vds (116 mV above Vdsat) and every ORA device that is not a diode at least 153 mV at zero input and +/-1 uA, at all 15 corner-temperatures (doc/core_study.md, section The ORA). Both active mirror cells have NMOS 2/8 input pairs, and ``benches/mirror_cell/run.py`` keeps every one of their transistors that must saturate (the diodes and the lower halves of the self-cascodes left out), the tails included, at least 72 mV above Vdsat at 1 nA, 30 nA and 0.5 uA at all 15 corner-temperatures (doc/core_study.md, section Active mirror cells).
    * - R20. No bench sees a wrongly settled rail
      - medium
      - In the state of R18, IA is right while Iq is 8.4 times its target. Full-scale supply rises by only 0.5 to 1 uA and THD largely cancels, so no binding row trips.

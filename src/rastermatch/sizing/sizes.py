@@ -168,9 +168,9 @@ def active_mirror_sizes(core):
     systematic offset follows the mirror across corners."""
     p = {}  # PMOS mirror on an NMOS expander drain
 
-    # mirror: one finger each of two thirds of a square. A wider lvt pfet needs so little Vsg at
-    # fs 85 C and 1 nA that the gate rises to where the amplifier's load leaves saturation, and a
-    # narrower one needs so much at sf -20 C and 1 uA that the input pair leaves it.
+    # mirror: one finger each of two thirds of a square. A third of a square needs so much Vsg at
+    # sf -20 C and 1 uA that the gate falls to where the input pair leaves saturation, and a wider
+    # device leaves less room at fs 85 C and 1 nA, where the gate rises towards vdd.
     p["MI"] = choice(PFET, 2.0, 3.0, 1, "mirror input, sources the expander current and the standing current into in")
     p["MO"] = copy(p["MI"], "MI", "mirror output")
     p["MS"] = times(core["BN"], "BN", STANDING_UNITS, "standing current sink on in")
@@ -178,8 +178,7 @@ def active_mirror_sizes(core):
 
     # amplifier: NMOS pair into a pfet mirror, output on the gate of MI and MO. Each input device
     # is a self-cascode, a wide short device on the same gate above it, because the long nfet's
-    # own output conductance left the amplifier a gain near 100 and the input node up to 1.8 mV
-    # from vref; a longer single device gained almost nothing.
+    # own output conductance left the input node up to 1.9 mV from vref.
     p["MA"] = choice(NFET, 2.0, 8.0, 1, "amplifier input on in, on the diode side, lower half")
     p["MAC"] = choice(NFET, 4.0, 1.0, 1, "amplifier input on in, upper half of the self-cascode")
     p["MB"] = copy(p["MA"], "MA", "amplifier input on ref, lower half")
@@ -187,7 +186,7 @@ def active_mirror_sizes(core):
     # The tail is an eighth of Iq_ref. The step on the output overshoots by about the ratio of the
     # amplifier's transconductance to the mirror's, because the Miller capacitor passes the fast
     # part of the step to the gate and the amplifier then adds its own; a tail of Iq_ref/2
-    # gave 26 to 39 % at 1 nA.
+    # gave up to 32 % at 1 nA.
     p["MT"] = choice(NFET, 2.0, 16.0, 1, "amplifier tail of about Iq_ref/8")
     p["ML"] = choice(PFET, 0.42, 20.0, 1, "amplifier mirror diode; narrow and long, so that its Vsg stays clear of "
                      "the lvt pfet's off state at fs 85 C")
@@ -209,7 +208,7 @@ def active_mirror_sizes(core):
     n["MP"] = copy(n["MLA"], "MLA", "copy of MA's current into the gate")
     n["MQ"] = copy(n["MLA"], "MLA", "copy of MB's current into MD")
     # output mirror: self-cascodes as in the PMOS cell's input pair, because MN's drain follows
-    # the gate of MI, up to 90 mV away from MD's, and a plain MN left the input node 1.6 mV from vref
+    # the gate of MI while MD's stays at its own Vgs, and a plain MN left the input node 1.5 mV from vref
     n["MD"] = choice(NFET, 0.42, 4.0, 1, "nfet diode of the output mirror, lower half")
     n["MDC"] = choice(NFET, 2.0, 1.0, 1, "nfet diode of the output mirror, upper half of the self-cascode")
     n["MN"] = copy(n["MD"], "MD", "nfet mirror output, takes MB's current from the gate, lower half")

@@ -520,6 +520,323 @@ After the 100 us ramp every point settles on its operating point, with Iq within
 
 The run with every drain 0.3 V down stopped at its start (time step too small). It is a failed run of this table, not a figure. With the ideal ORA the same setting ran and left the NMOS expanders about 40 mV of Vds.
 
+## Active mirror cells
+
+Each expander drain will feed an active mirror cell, which holds the drain at vref and passes its current on through a mirror output only (R13). The cells exist on the schematic (netlist/active_mirror_p.spice and netlist/active_mirror_n.spice, written by the Hdl21 module in src/rastermatch/circuits/core.py from design/sizes.toml) and are characterised here on a bench of their own. They are not in the core yet, whose benches above still hold every expander drain with an ideal source.
+
+In both cells an amplifier with an NMOS input pair compares the input node in with ref and drives the gate of the mirror input MI, which is not diode-connected. MO copies MI onto out, which the load holds at vref. A standing current of two Iq_ref units flows into MI through MS and is taken back out of the copy by MR, so that MI's transconductance stays up when the expander carries 1 nA. The tail and the standing current are unit copies of the core's bias diodes BN (2/2) and BP (4/2). A rise of in raises the gate in both cells, and MI then takes in back down.
+
+| Port | active_mirror_p | active_mirror_n |
+|---|---|---|
+| in | drain of an NMOS expander, which sinks the input current | drain of a PMOS expander, which sources the input current |
+| out | the copy, sourced into a node at vref | the copy, sunk from a node at vref |
+| ref | vref | vref |
+| nbias | gate of BN, for MT, MS and MR | gate of BN, for MT |
+| pbias | none | gate of BP, for MS and MR |
+| vdd, vss | supply | supply |
+
+The PMOS cell serves the NMOS expanders, and the NMOS cell the PMOS expanders. In each cell the amplifier's devices that balance the gate node are of the mirror device's type, so that their drain-voltage difference follows the gate only as far as MI's current moves it.
+
+| Device | active_mirror_p | active_mirror_n | Role |
+|---|---|---|---|
+| MI, MO | pfet 2/3, 1 finger each | nfet 2/2, 2 fingers each | mirror input on in and output on out, gates on the amplifier's output |
+| MS, MR | nfet 2/2, 2 fingers each | pfet 4/2, 2 fingers each | standing current of 2 Iq_ref into MI and back out of the copy |
+| MA, MB | nfet 2/8 | nfet 2/8 | input pair, MA on in and MB on ref |
+| MAC, MBC | nfet 4/1 | none | upper halves of self-cascodes over MA and MB |
+| MT | nfet 2/16 | nfet 2/16 | tail of about Iq_ref/8 |
+| ML, MM | pfet 0.42/20 | none | mirror load, ML the diode on MA's side |
+| MLA, MLB, MP, MQ | none | pfet 0.42/4 | diodes under MA and MB and their copies into the gate (MP) and into MD (MQ) |
+| MD, MN | none | nfet 0.42/4 | output mirror, MD the diode and MN on the gate |
+| MDC, MNC | none | nfet 2/1 | upper halves of self-cascodes over MD and MN |
+| CC | MiM 8 x 8 um | MiM 8 x 8 um | Miller capacitor from the gate to in, about 0.13 pF |
+
+The sizing code writes these sizes and gives 123.75 nA (PMOS cell) and 127.5 nA (NMOS cell) of bias at Iq_ref, of which 120 nA is the standing current.
+
+Three things set the sizes.
+
+- **Offset.** The amplifier's gain sets the input node's distance from vref, because the gate moves by several hundred millivolts between 1 nA and 1 uA while the amplifier's diode side stays put. The output conductance of the plain 2/8 nfets limited that gain and left the input node up to 1.87 mV from vref (see Attempts), so the PMOS cell's pair and the NMOS cell's output mirror are self-cascodes, each a long lower device under a short wide one on the same gate. Their lower halves work near triode by design.
+- **Gate range.** MI must reach 1 nA plus the standing current at fs 85 C without the gate rising to where MM leaves saturation, and 1 uA at sf -20 C without the gate falling to where the input pair does. In the PMOS cell a pfet of 2/3 with a load of 0.42/20 meets both ends.
+- **Step overshoot.** Above the amplifier's unity-gain frequency CC ties the gate to in, so MI acts as a diode and takes the fast part of an input step. The amplifier then pulls in back to vref and adds its own share through CC, so the output overshoots by roughly gm(MA)/gm(MI) and the excess decays at about gm(MA)/CC. The overshoot therefore follows the ratio of the two transconductances and falls only slowly with CC (four times the capacitor took the NMOS cell's first sizing from 28.4 to 18.8 %, see Attempts), so the tail is an eighth of Iq_ref.
+
+### Cell bench
+
+`PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py`
+
+The bench (benches/mirror_cell/) puts one cell between an ideal input current and an ideal source that holds out at vref, with ref at 0.6 V, vdd at 1.2 V and the bias diodes BN and BP of the core's sizes fed with an ideal Iq_ref of 30 nA. The cell has a supply source of its own. At each of the 15 corner-temperatures and at input currents of 1 nA, 30 nA and 0.5 uA it runs:
+
+- an op, for the input node's distance from vref, the cell's currents and the headroom of every transistor;
+- an ac run with the loop broken at the gates on in (MA, and MAC in the PMOS cell) by a zero voltage source and a zero current source, read by Middlebrook's double injection with the margins function of the core's loop bench (src/rastermatch/checks/loop.py). The bench refuses a break that moves the operating point by more than 10 uV;
+- a transient with a +10 % step of the input current, whose overshoot and 2 % settling are read on the output current by rastermatch.checks.step. The record is 200 time constants of the loop's unity-gain frequency long, and the two halves of its last tenth must agree within 0.2 % of the step, so that a record that has not settled fails;
+- a sweep of the input current from 1 nA to 1 uA at 20 points per decade with out at vref, whose copy error |Iout/Iin - 1| is taken at its worst from 10 nA to 1 uA by rastermatch.checks.ratio.
+
+The targets are a phase margin of at least 45 degrees, a step overshoot of at most 20 %, the input node within 1 mV of vref, and a copy error of at most 0.5 % from 10 nA to 1 uA. The bench exits with a non-zero status when a point misses one or cannot run. Mismatch is not simulated, and the expander is an ideal current source without its drain capacitance. tests/test_mirror_cell_bench.py runs the same decks on a behavioural cell with two known poles, a 1.5 mV offset and a copy of 0.99, and compares the bench's phase margin, offset, copy error and step overshoot with a hand calculation.
+
+The tables below come from the run of the command above at commit f268403, which took 646 s with two processes.
+
+#### Input node from vref
+
+Input node from vref, v(in) - v(ref) in mV, at each input current.
+
+PMOS cell (active_mirror_p):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | +0.075 | +0.037 | -0.220 |
+| tt | 27 | +0.059 | +0.023 | -0.204 |
+| tt | 85 | +0.062 | +0.015 | -0.219 |
+| ss | -20 | +0.115 | +0.075 | -0.205 |
+| ss | 27 | +0.090 | +0.055 | -0.179 |
+| ss | 85 | +0.081 | +0.045 | -0.164 |
+| ff | -20 | +0.045 | +0.008 | -0.236 |
+| ff | 27 | +0.035 | -0.005 | -0.239 |
+| ff | 85 | +0.048 | -0.044 | -0.357 |
+| sf | -20 | +0.093 | +0.055 | -0.240 |
+| sf | 27 | +0.066 | +0.034 | -0.206 |
+| sf | 85 | +0.051 | +0.020 | -0.183 |
+| fs | -20 | +0.070 | +0.026 | -0.257 |
+| fs | 27 | +0.079 | +0.018 | -0.275 |
+| fs | 85 | +0.294 | +0.009 | -0.572 |
+
+NMOS cell (active_mirror_n):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | -0.063 | +0.015 | +0.432 |
+| tt | 27 | -0.057 | +0.027 | +0.471 |
+| tt | 85 | -0.048 | +0.047 | +0.543 |
+| ss | -20 | -0.144 | -0.049 | +0.456 |
+| ss | 27 | -0.142 | -0.039 | +0.503 |
+| ss | 85 | -0.138 | -0.022 | +0.587 |
+| ff | -20 | -0.007 | +0.058 | +0.408 |
+| ff | 27 | -0.000 | +0.070 | +0.440 |
+| ff | 85 | +0.013 | +0.091 | +0.504 |
+| sf | -20 | -0.026 | +0.060 | +0.514 |
+| sf | 27 | -0.020 | +0.071 | +0.549 |
+| sf | 85 | -0.010 | +0.092 | +0.620 |
+| fs | -20 | -0.093 | -0.023 | +0.355 |
+| fs | 27 | -0.088 | -0.013 | +0.397 |
+| fs | 85 | -0.085 | +0.001 | +0.484 |
+
+#### Loop gain
+
+Loop gain broken at the gates on in: phase margin (degrees) / unity-gain frequency (kHz) / DC loop gain (dB) / gain margin (dB).
+
+PMOS cell (active_mirror_p):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 54.2 / 111 / 88 / 14.4 | 56.1 / 111 / 90 / 16.0 | 60.2 / 113 / 95 / 20.5 |
+| tt | 27 | 55.2 / 92.6 / 89 / 15.2 | 57.0 / 93 / 91 / 16.7 | 60.8 / 93.9 / 97 / 21.1 |
+| tt | 85 | 56.8 / 75.7 / 87 / 16.1 | 58.4 / 76 / 91 / 17.5 | 61.7 / 76.7 / 98 / 21.6 |
+| ss | -20 | 54.1 / 114 / 87 / 14.1 | 56.2 / 115 / 89 / 15.7 | 60.4 / 116 / 94 / 20.5 |
+| ss | 27 | 55.2 / 95.2 / 90 / 15.0 | 57.0 / 95.7 / 92 / 16.5 | 60.9 / 96.6 / 96 / 21.0 |
+| ss | 85 | 56.9 / 77.6 / 90 / 15.8 | 58.5 / 77.9 / 93 / 17.3 | 61.9 / 78.6 / 98 / 21.4 |
+| ff | -20 | 54.1 / 107 / 88 / 14.6 | 56.0 / 108 / 90 / 16.2 | 60.0 / 109 / 95 / 20.6 |
+| ff | 27 | 55.2 / 89.9 / 88 / 15.4 | 56.9 / 90.4 / 91 / 16.9 | 60.6 / 91.2 / 97 / 21.2 |
+| ff | 85 | 56.9 / 73.6 / 81 / 16.3 | 58.3 / 74 / 86 / 17.8 | 61.6 / 74.8 / 97 / 21.7 |
+| sf | -20 | 55.9 / 108 / 88 / 14.6 | 57.8 / 109 / 89 / 16.1 | 61.6 / 110 / 91 / 20.5 |
+| sf | 27 | 56.7 / 90.6 / 90 / 15.4 | 58.4 / 91.1 / 92 / 16.8 | 62.0 / 91.9 / 94 / 21.1 |
+| sf | 85 | 58.2 / 74.3 / 92 / 16.2 | 59.7 / 74.7 / 94 / 17.6 | 62.8 / 75.3 / 97 / 21.5 |
+| fs | -20 | 52.0 / 113 / 87 / 14.1 | 54.1 / 113 / 89 / 15.7 | 58.5 / 114 / 94 / 20.6 |
+| fs | 27 | 53.4 / 93.9 / 84 / 15.0 | 55.3 / 94.4 / 88 / 16.6 | 59.3 / 95.3 / 96 / 21.2 |
+| fs | 85 | 55.7 / 76 / 70 / 16.0 | 57.1 / 76.7 / 77 / 17.5 | 60.5 / 77.7 / 95 / 21.8 |
+
+NMOS cell (active_mirror_n):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 64.7 / 125 / 79 / 12.4 | 66.5 / 125 / 80 / 13.4 | 70.1 / 126 / 84 / 15.9 |
+| tt | 27 | 65.7 / 106 / 80 / 12.8 | 67.3 / 106 / 81 / 13.7 | 70.6 / 107 / 84 / 16.2 |
+| tt | 85 | 66.6 / 87.6 / 80 / 13.2 | 68.1 / 87.8 / 81 / 14.1 | 71.1 / 88.1 / 85 / 16.5 |
+| ss | -20 | 64.7 / 126 / 78 / 12.4 | 66.6 / 127 / 79 / 13.4 | 70.3 / 127 / 82 / 16.1 |
+| ss | 27 | 65.6 / 107 / 78 / 12.8 | 67.3 / 108 / 79 / 13.7 | 70.7 / 108 / 83 / 16.3 |
+| ss | 85 | 66.5 / 88.8 / 78 / 13.2 | 68.1 / 89 / 79 / 14.1 | 71.2 / 89.1 / 83 / 16.6 |
+| ff | -20 | 64.8 / 123 / 81 / 12.5 | 66.5 / 123 / 82 / 13.4 | 70.0 / 123 / 85 / 15.8 |
+| ff | 27 | 65.8 / 104 / 81 / 12.9 | 67.3 / 104 / 82 / 13.8 | 70.5 / 105 / 86 / 16.1 |
+| ff | 85 | 67.0 / 86.1 / 81 / 13.4 | 68.4 / 86.3 / 82 / 14.2 | 71.2 / 86.6 / 86 / 16.5 |
+| sf | -20 | 65.2 / 118 / 79 / 12.6 | 67.0 / 118 / 80 / 13.5 | 70.4 / 119 / 83 / 16.1 |
+| sf | 27 | 66.1 / 101 / 79 / 13.0 | 67.8 / 101 / 80 / 13.9 | 70.9 / 101 / 84 / 16.4 |
+| sf | 85 | 67.0 / 83.6 / 79 / 13.4 | 68.5 / 83.8 / 80 / 14.3 | 71.5 / 84.1 / 84 / 16.7 |
+| fs | -20 | 64.1 / 132 / 80 / 12.2 | 65.9 / 132 / 81 / 13.1 | 69.6 / 133 / 85 / 15.7 |
+| fs | 27 | 65.1 / 112 / 81 / 12.6 | 66.8 / 112 / 82 / 13.5 | 70.1 / 112 / 85 / 15.9 |
+| fs | 85 | 67.4 / 91.4 / 80 / 13.4 | 68.7 / 91.6 / 81 / 14.1 | 71.5 / 91.9 / 84 / 16.3 |
+
+#### Step
+
+Output current after a +10 % step of the input current: overshoot (%) / 2 % settling (us).
+
+PMOS cell (active_mirror_p):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 9.5 / 3.38 | 6.8 / 3.15 | 1.6 / 0.184 |
+| tt | 27 | 8.6 / 3.96 | 6.1 / 3.68 | 1.4 / 0.207 |
+| tt | 85 | 7.4 / 4.67 | 5.3 / 4.3 | 1.1 / 0.239 |
+| ss | -20 | 9.8 / 3.28 | 6.9 / 3.06 | 1.6 / 0.173 |
+| ss | 27 | 8.8 / 3.86 | 6.2 / 3.59 | 1.4 / 0.196 |
+| ss | 85 | 7.6 / 4.56 | 5.4 / 4.2 | 1.2 / 0.226 |
+| ff | -20 | 9.3 / 3.49 | 6.7 / 3.26 | 1.6 / 0.196 |
+| ff | 27 | 8.4 / 4.08 | 6.0 / 3.79 | 1.4 / 0.22 |
+| ff | 85 | 7.2 / 4.79 | 5.2 / 4.41 | 1.1 / 0.251 |
+| sf | -20 | 8.7 / 3.36 | 6.2 / 3.11 | 1.4 / 0.173 |
+| sf | 27 | 7.9 / 3.93 | 5.6 / 3.62 | 1.2 / 0.195 |
+| sf | 85 | 6.9 / 4.61 | 4.9 / 4.21 | 1.0 / 0.224 |
+| fs | -20 | 10.4 / 3.44 | 7.5 / 3.24 | 1.9 / 0.201 |
+| fs | 27 | 9.3 / 4.03 | 6.7 / 3.78 | 1.6 / 0.224 |
+| fs | 85 | 7.8 / 4.77 | 5.7 / 4.42 | 1.3 / 0.257 |
+
+NMOS cell (active_mirror_n):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 8.6 / 2.37 | 5.6 / 2.09 | 0.4 / 0.124 |
+| tt | 27 | 7.7 / 2.69 | 5.0 / 2.34 | 0.3 / 0.116 |
+| tt | 85 | 6.9 / 3.12 | 4.4 / 2.68 | 0.2 / 0.106 |
+| ss | -20 | 9.0 / 2.36 | 5.8 / 2.08 | 0.4 / 0.122 |
+| ss | 27 | 8.1 / 2.68 | 5.2 / 2.33 | 0.3 / 0.117 |
+| ss | 85 | 7.2 / 3.12 | 4.6 / 2.68 | 0.2 / 0.11 |
+| ff | -20 | 8.2 / 2.39 | 5.4 / 2.1 | 0.3 / 0.125 |
+| ff | 27 | 7.3 / 2.71 | 4.8 / 2.35 | 0.3 / 0.115 |
+| ff | 85 | 6.4 / 3.1 | 4.2 / 2.64 | 0.2 / 0.104 |
+| sf | -20 | 8.3 / 2.47 | 5.3 / 2.16 | 0.3 / 0.128 |
+| sf | 27 | 7.5 / 2.79 | 4.8 / 2.4 | 0.2 / 0.118 |
+| sf | 85 | 6.7 / 3.23 | 4.3 / 2.74 | 0.2 / 0.105 |
+| fs | -20 | 9.0 / 2.27 | 6.0 / 2.02 | 0.4 / 0.121 |
+| fs | 27 | 8.0 / 2.59 | 5.3 / 2.27 | 0.4 / 0.116 |
+| fs | 85 | 6.4 / 2.88 | 4.3 / 2.48 | 0.2 / 0.115 |
+
+#### Copy error
+
+Copy error |Iout/Iin - 1| over the sweep from 1 nA to 1 uA with out at vref: the worst from 10 nA to 1 uA, the input current where it lies, the error at 1 nA, and the largest distance of in from vref over the sweep.
+
+PMOS cell (active_mirror_p):
+
+| corner | T (C) | worst from 10 nA to 1 uA (%) | at (nA) | at 1 nA (%) | largest \|in - ref\| (mV) |
+|---|---|---|---|---|---|
+| tt | -20 | 0.017 | 10 | 0.198 | 0.373 |
+| tt | 27 | 0.011 | 10 | 0.137 | 0.333 |
+| tt | 85 | 0.010 | 10 | 0.128 | 0.331 |
+| ss | -20 | 0.028 | 10 | 0.308 | 0.386 |
+| ss | 27 | 0.019 | 10 | 0.213 | 0.327 |
+| ss | 85 | 0.015 | 10 | 0.168 | 0.285 |
+| ff | -20 | 0.009 | 10 | 0.119 | 0.377 |
+| ff | 27 | 0.005 | 10 | 0.082 | 0.362 |
+| ff | 85 | 0.004 | 70.8 | 0.098 | 0.474 |
+| sf | -20 | 0.022 | 10 | 0.254 | 0.771 |
+| sf | 27 | 0.014 | 10 | 0.160 | 0.563 |
+| sf | 85 | 0.009 | 10 | 0.106 | 0.416 |
+| fs | -20 | 0.014 | 10 | 0.181 | 0.414 |
+| fs | 27 | 0.013 | 10 | 0.180 | 0.412 |
+| fs | 85 | 0.037 | 10 | 0.592 | 0.710 |
+
+NMOS cell (active_mirror_n):
+
+| corner | T (C) | worst from 10 nA to 1 uA (%) | at (nA) | at 1 nA (%) | largest \|in - ref\| (mV) |
+|---|---|---|---|---|---|
+| tt | -20 | 0.013 | 1e+03 | 0.209 | 0.601 |
+| tt | 27 | 0.013 | 1e+03 | 0.170 | 0.653 |
+| tt | 85 | 0.013 | 1e+03 | 0.126 | 0.745 |
+| ss | -20 | 0.039 | 10 | 0.475 | 0.663 |
+| ss | 27 | 0.034 | 10 | 0.417 | 0.726 |
+| ss | 85 | 0.027 | 10 | 0.360 | 0.836 |
+| ff | -20 | 0.012 | 1e+03 | 0.025 | 0.551 |
+| ff | 27 | 0.011 | 1e+03 | 0.000 | 0.591 |
+| ff | 85 | 0.012 | 10 | 0.037 | 0.672 |
+| sf | -20 | 0.015 | 1e+03 | 0.087 | 0.697 |
+| sf | 27 | 0.014 | 1e+03 | 0.060 | 0.743 |
+| sf | 85 | 0.014 | 1e+03 | 0.026 | 0.832 |
+| fs | -20 | 0.025 | 10 | 0.311 | 0.510 |
+| fs | 27 | 0.020 | 10 | 0.267 | 0.566 |
+| fs | 85 | 0.017 | 10 | 0.248 | 0.687 |
+
+#### Headroom
+
+Smallest |Vds| - |Vdsat| of the transistors that must saturate (mV), with the device. Diodes and the lower halves of the self-cascodes are left out.
+
+PMOS cell (active_mirror_p):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 153 (xmt_1) | 153 (xmt_1) | 152 (xmt_1) |
+| tt | 27 | 185 (xmt_1) | 185 (xmt_1) | 185 (xmt_1) |
+| tt | 85 | 225 (xmt_1) | 225 (xmt_1) | 225 (xmt_1) |
+| ss | -20 | 134 (xmt_1) | 134 (xmt_1) | 133 (xmt_1) |
+| ss | 27 | 167 (xmt_1) | 167 (xmt_1) | 166 (xmt_1) |
+| ss | 85 | 206 (xmt_1) | 206 (xmt_1) | 198 (xmbc_1) |
+| ff | -20 | 171 (xmt_1) | 171 (xmt_1) | 171 (xmt_1) |
+| ff | 27 | 204 (xmt_1) | 204 (xmt_1) | 204 (xmt_1) |
+| ff | 85 | 149 (xmm_1) | 176 (xmm_1) | 244 (xmt_1) |
+| sf | -20 | 171 (xmac_1) | 171 (xmac_1) | 72 (xmbc_1) |
+| sf | 27 | 205 (xmac_1) | 205 (xmac_1) | 85 (xmbc_1) |
+| sf | 85 | 243 (xmac_1) | 243 (xmac_1) | 101 (xmbc_1) |
+| fs | -20 | 127 (xmt_1) | 127 (xmt_1) | 127 (xmt_1) |
+| fs | 27 | 160 (xmt_1) | 160 (xmt_1) | 160 (xmt_1) |
+| fs | 85 | 77 (xmm_1) | 105 (xmm_1) | 199 (xmt_1) |
+
+NMOS cell (active_mirror_n):
+
+| corner | T (C) | 1 nA | 30 nA | 500 nA |
+|---|---|---|---|---|
+| tt | -20 | 158 (xmt_1) | 158 (xmt_1) | 159 (xmt_1) |
+| tt | 27 | 191 (xmt_1) | 191 (xmt_1) | 191 (xmt_1) |
+| tt | 85 | 179 (xmnc_1) | 195 (xmnc_1) | 231 (xmt_1) |
+| ss | -20 | 139 (xmt_1) | 139 (xmt_1) | 139 (xmt_1) |
+| ss | 27 | 172 (xmt_1) | 172 (xmt_1) | 172 (xmt_1) |
+| ss | 85 | 194 (xmnc_1) | 210 (xmnc_1) | 211 (xmt_1) |
+| ff | -20 | 178 (xmt_1) | 178 (xmt_1) | 178 (xmt_1) |
+| ff | 27 | 210 (xmt_1) | 210 (xmt_1) | 210 (xmt_1) |
+| ff | 85 | 165 (xmnc_1) | 180 (xmnc_1) | 250 (xmt_1) |
+| sf | -20 | 182 (xmt_1) | 182 (xmt_1) | 183 (xmt_1) |
+| sf | 27 | 215 (xmt_1) | 215 (xmt_1) | 215 (xmt_1) |
+| sf | 85 | 151 (xmnc_1) | 167 (xmnc_1) | 252 (xmnc_1) |
+| fs | -20 | 135 (xmt_1) | 135 (xmt_1) | 135 (xmt_1) |
+| fs | 27 | 167 (xmt_1) | 167 (xmt_1) | 167 (xmt_1) |
+| fs | 85 | 206 (xmt_1) | 206 (xmt_1) | 207 (xmt_1) |
+
+#### Currents
+
+`PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py` (the same run)
+
+| Cell | Own current at tt 27 C (nA) | Over the 15 corner-temperatures (nA) | Standing current by the sizes (nA) |
+|---|---|---|---|
+| active_mirror_p | 134.6 | 133.4 to 135.6 | 120 |
+| active_mirror_n | 139.7 | 133.5 (sf -20 C) to 161.0 (fs 85 C) | 120 |
+
+The own current is the cell's supply current less the currents that its mirror passes on (in the PMOS cell, MI's input and MO's output current). It moves by less than 0.2 nA between 1 nA and 0.5 uA of input. Each cell draws more than the sizing code's figure because MS and MR sit at a larger Vds than the bias diodes they copy.
+
+logamp needs twelve cells, six of each kind. At tt 27 C they draw 1.65 uA of their own, of which 1.44 uA is standing current, and at fs 85 C 1.77 uA. The supply budget of the rastermatch architecture (section Budgets, supply current at full scale) carries about 2.8 uA for the twelve cells at fs 85 C, of which 0.9 uA standing current. The standing current here is larger, two Iq_ref units each way, so that MI's transconductance stays well above the amplifier's at 1 nA, and the amplifiers draw less, because the tail is Iq_ref/8. A single unit was not run with the final amplifier. With the budget's other lines (2.64 uA for the core with the current-buffer ORAs, 0.27 uA for the regulators, 0.19 uA for the replica, 0.3 uA for the Vgain buffers and 0.6 uA for the reference) the block comes to about 5.8 uA at fs 85 C against the expected 7 uA and the 10 uA limit. The currents that the PMOS cells' mirrors pass on from vdd are the NMOS expanders' own, which the core's line already counts.
+
+### Attempts
+
+We reached the sizes above in four steps, and each earlier version was run on an edited copy of a cell that stays in benches/mirror_cell/. Each copy was run at six corner-temperatures (tt 27, ss -20, sf -20, fs -20, fs 85 and ff 85 C), where the full runs had shown the extremes, for example `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py --cells p --points tt:27 ss:-20 sf:-20 fs:-20 fs:85 ff:85 --cell-netlist p=benches/mirror_cell/active_mirror_p_first.spice --build build/mirror_cell_study/p_first`.
+
+| Copy | Differs from the design in | Input node from vref (mV) | Largest in the copy sweep (mV) | Smallest phase margin (deg) | Largest overshoot (%) |
+|---|---|---|---|---|---|
+| netlist/active_mirror_p.spice (the design) | nothing | -0.57 to +0.29 | 0.77 | 52.0 | 10.4 |
+| active_mirror_p_first.spice | the first sizing: no self-cascodes, MI and MO 1/2, ML and MM 0.42/12, MT 2/4 | -1.61 to +1.79 | 2.58 | 44.9 | 31.9 |
+| active_mirror_p_plain_pair.spice | no self-cascodes over MA and MB | -1.87 to +0.55 | 2.72 | 57.8 | 9.2 |
+| active_mirror_p_short_load.spice | ML and MM 0.42/12, MI and MO 1/3 | -1.28 to -0.03 | 20.38 | 56.3 | 13.1 |
+| active_mirror_p_half_tail.spice | MT 2/4 | -0.21 to +2.10 | 2.10 | 34.0 | 29.5 |
+| netlist/active_mirror_n.spice (the design) | nothing | -0.14 to +0.51 | 0.70 | 64.1 | 9.0 |
+| active_mirror_n_first.spice | the first sizing: no self-cascodes over MD and MN, MT 2/4 | -0.75 to +0.65 | 1.05 | 53.9 | 28.4 |
+| active_mirror_n_first_large_cc.spice | the first sizing with CC at 16 x 16 um | -0.75 to +0.65 | 1.05 | 74.2 | 18.8 |
+| active_mirror_n_plain_mirror.spice | no self-cascodes over MD and MN | -0.24 to +1.47 | 1.94 | 67.1 | 9.5 |
+
+- The first sizing of both cells had a tail of Iq_ref/2 and no self-cascodes. The PMOS cell's input node moved from +1.79 mV (fs 85 C, 1 nA) to -1.61 mV (fs 85 C, 0.5 uA), and both cells overshot by up to 28 to 32 % at 1 nA with 45 to 54 degrees of phase margin.
+- A four times larger CC on the NMOS cell's first sizing raised the phase margin to at least 74.2 degrees but left the overshoot at up to 18.8 %. This is the behaviour described under the sizes above, and it led to the tail of Iq_ref/8.
+- With the tail of Iq_ref/8 alone, the plain input pair left the PMOS cell's input node up to 1.87 mV from vref and the plain output mirror the NMOS cell's up to 1.47 mV, both at 0.5 uA. The self-cascodes brought both within 1 mV.
+- With the self-cascodes, the PMOS cell's mirror device of 1/3 and load of 0.42/12 left the input node -1.28 mV from vref at fs 85 C and 0.5 uA, because the load's Vsg at fs 85 C is only about 0.18 V. Its copy sweep also left the input node 20 mV from vref at sf -20 C and 1 uA, where the gate fell to 0.22 V and the input pair left saturation. The longer load (0.42/20) mends the first and the wider mirror device (2/3) the second.
+- Going back to the tail of Iq_ref/2 with the final PMOS cell lowers the phase margin to 34 degrees and raises the overshoot to 29.5 %, because the loop's unity-gain frequency rises against the mirror pole.
+
+### Misses and open points of the cells
+
+Both cells meet the four targets at all 15 corner-temperatures: the input node lies within 0.62 mV of vref at 1 nA, 30 nA and 0.5 uA and within 0.84 mV over the whole sweep to 1 uA, the phase margin is at least 52.0 degrees, the step overshoot at most 10.4 %, and the copy error at most 0.039 % from 10 nA to 1 uA (0.59 % at 1 nA). A run at the top of the core's vref range (`--vref 0.623` at the six points of the attempts) gave -0.57 to +0.51 mV, at least 52.1 degrees, at most 10.3 % and at most 0.041 %. These points remain open.
+
+- Mismatch is not simulated. With the kit's mismatch (about 0.28/sqrt(WL) of current for one pfet and 0.17/sqrt(WL) for one nfet, WL in um2, the rastermatch architecture, section Matching) the PMOS cell's MI and MO of 6 um2 each would copy with a sigma of about 16 %, and the NMOS cell's pair of 8 um2 each with about 9 %. The mirror devices are sized for matching with the core's devices in the matching study, on their own because they do not load the gate nodes.
+- The expander is an ideal current source here, without its drain capacitance and output conductance, and ref is an ideal source. The cells are not in the core yet.
+- The lower halves of the self-cascodes (MA and MB in the PMOS cell, MD and MN in the NMOS cell) run 10 to 50 mV above Vdsat, near triode by design.
+- The cells have no layout yet.
+
 ## Choices and attempts
 
 **vref.** We built three versions and ran op and thd on each at all 15 corner-temperatures.
@@ -571,7 +888,7 @@ These targets are met with the ORAs: Iq/Iq_ref within 0.975 to 1.195 at all 15 c
 - The expander drain regulators, the Iq_ref source and the top code's source displacement are ideal in these benches.
 - The drain table's run with every drain 0.3 V down fails with the ORAs of transistors (time step too small at its start).
 - During the supply ramp Iq reaches up to 12.3 times Iq_ref with the ORAs, against 2.13 times with the ideal ORA, before it settles.
-- tests/test_core_bench.py holds short tests of the driver's readers and figures (margins against analytic two- and three-pole loops, the double injection against a solved loop, the top code's displacement against kT/q ln 10 / kappa_s, the raw-file and table readers). tests/test_step.py tests the step measurement against analytic second-order responses. The decks themselves are not covered by unit tests.
+- tests/test_core_bench.py holds short tests of the driver's readers and figures (the top code's displacement against kT/q ln 10 / kappa_s, the raw-file and table readers), and tests/test_loop.py those of the loop reading that the core and the mirror cell benches share (margins against analytic two- and three-pole loops, the double injection against a solved loop). tests/test_step.py tests the step measurement against analytic second-order responses. The decks themselves are not covered by unit tests.
 
 ## Running
 
@@ -586,3 +903,9 @@ The driver runs at most 4 ngspice processes at once, each with one thread, in it
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py loop` | 75 | 251 s |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py step` | 15 | 50 s |
 | `PYTHONPATH=src .venv/bin/python benches/core/run.py drain` | 4 | 23 s |
+
+The mirror cell bench (benches/mirror_cell/run.py) runs at most 2 ngspice processes at once, each in its own folder under build/mirror_cell/ (or under `--build`), and writes its tables to tables.md with the figures in results.json. `--cells`, `--points` and `--currents` limit a run, `--vref` moves ref and out, and `--cell-netlist p=PATH` or `n=PATH` takes an edited copy of a cell. At the start of a run the bench copies each cell netlist into the run folder, so that every point of one run sees the same cell.
+
+| Command | Runs | Time with 2 processes |
+|---|---|---|
+| `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py` | 300 | 646 s |
