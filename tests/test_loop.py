@@ -247,7 +247,7 @@ def test_core_loop_bench_names_the_point_of_a_failed_loop(tmp_path, monkeypatch)
     sys.modules[spec.name] = core
     spec.loader.exec_module(core)
 
-    # every ngspice run is left out, and the loop records are written by hand below
+    # every ngspice run is left out, and the test writes the loop records below
     point = core.Point("loop", "tt", 27, "no load")
     monkeypatch.setattr(core, "run_ngspice", lambda *arguments: "")
     monkeypatch.setattr(core, "write_deck", lambda *arguments, **keywords: tmp_path / "deck.cir")

@@ -83,43 +83,19 @@ def place(module, name, finger, drain, gate, source, body):
     module.add(finger(**{terminal: module.get(net) for terminal, net in nets.items()}), name=name)
 
 
-def matched_pair(cell, sizes):
-    ports, terminals = PAIRS[cell]
+def unit_row(cell, sizes, ports, terminals, counts):
+    """A cell of unit fingers and two dummies, with counts(size, fingers) fingers for each device."""
     size = sizes.get(cell)
     if not isinstance(size, dict):
         raise CircuitError(f"design/sizes.toml has no [{cell}] table")
     body = ports.split()[-1]
     finger = unit_finger(cell, size, body)
     fingers = finger_count(cell, size)
+    per_device = counts(size, fingers)
     module = new_module(cell, ports)
 
     # active devices
-    for device, (drain, gate, source) in zip(device_names(cell, size, len(terminals)), terminals):
-        for k in range(fingers):
-            place(module, finger_name(device, k), finger, drain, gate, source, body)
-
-    # dummies
-    for k in range(DUMMIES):
-        place(module, f"D{k}", finger, body, body, body, body)
-    return module
-
-
-def ratioed_mirror(cell, sizes):
-    ports, terminals = MIRRORS[cell]
-    size = sizes.get(cell)
-    if not isinstance(size, dict):
-        raise CircuitError(f"design/sizes.toml has no [{cell}] table")
-    body = ports.split()[-1]
-    finger = unit_finger(cell, size, body)
-    fingers = finger_count(cell, size)
-    ratio = size.get("ratio")
-    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
-        raise CircuitError(f"{cell}: ratio = {ratio!r} is not a whole number from 1 to {MAX_RATIO}")
-    module = new_module(cell, ports)
-
-    # input device of `fingers` fingers, output device of ratio times as many
-    for device, count, (drain, gate, source) in zip(device_names(cell, size, 2), (fingers, ratio * fingers),
-                                                     terminals):
+    for device, count, (drain, gate, source) in zip(device_names(cell, size, len(terminals)), per_device, terminals):
         for k in range(count):
             place(module, finger_name(device, k), finger, drain, gate, source, body)
 
@@ -127,6 +103,23 @@ def ratioed_mirror(cell, sizes):
     for k in range(DUMMIES):
         place(module, f"D{k}", finger, body, body, body, body)
     return module
+
+
+def matched_pair(cell, sizes):
+    ports, terminals = PAIRS[cell]
+    return unit_row(cell, sizes, ports, terminals, lambda size, fingers: [fingers] * len(terminals))
+
+
+def ratioed_mirror(cell, sizes):
+    """An input device of `fingers` fingers and an output device of ratio times as many."""
+    def counts(size, fingers):
+        ratio = size.get("ratio")
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
+            raise CircuitError(f"{cell}: ratio = {ratio!r} is not a whole number from 1 to {MAX_RATIO}")
+        return (fingers, ratio * fingers)
+
+    ports, terminals = MIRRORS[cell]
+    return unit_row(cell, sizes, ports, terminals, counts)
 
 
 def ring(sizes):
