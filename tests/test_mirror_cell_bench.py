@@ -68,6 +68,35 @@ def test_saturated_headroom_of_lower_halves_alone_fails():
         run.saturated_headroom(devices, device_values([("xma_1", 0.1, 0.05), ("xmb_1", 0.1, 0.05)]))
 
 
+def operating(devices, kinds=None):
+    return {"op": {"devices": devices, "kinds": kinds or {name: "" for name in devices}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_extremes_pick_each_least_in_either_order(order):
+    # xma_1 has its least Vds at tt 27 C and its least margin at ss -20 C; xmb_1 both at ss -20 C
+    points = [(run.Point("p", "tt", 27, 1e-9), operating({"xma_1": [0.05, 0.030], "xmb_1": [0.30, 0.20]})),
+              (run.Point("p", "ss", -20, 1e-9), operating({"xma_1": [0.06, 0.020], "xmb_1": [0.25, 0.15]}))][::order]
+    results = {point: (figures, 1.0) for point, figures in points}
+    extremes, _ = run.device_extremes(results, "p")
+    assert extremes["xma_1"][0] == (pytest.approx(0.05), "tt 27 C, 1 nA")
+    assert extremes["xma_1"][1] == (pytest.approx(0.020), "ss -20 C, 1 nA")
+    assert extremes["xmb_1"] == [(pytest.approx(0.25), "ss -20 C, 1 nA"), (pytest.approx(0.15), "ss -20 C, 1 nA")]
+
+
+def test_device_extremes_without_an_operating_point_fail():
+    results = {run.Point("p", "tt", 27, 1e-9): (BenchError("p cell, tt 27 C, 1 nA: ngspice failed"), 0.0),
+               run.Point("n", "tt", 27, 1e-9): (operating({"xma_1": [0.1, 0.05]}), 1.0)}
+    with pytest.raises(BenchError, match="no operating point of the p cell"):
+        run.device_extremes(results, "p")
+    assert "no operating point of the p cell ran" in run.device_table(results, "p")
+
+
+def test_device_kinds_name_diodes_and_lower_halves():
+    devices = [wired("xma_1", "xa", "in", "t"), wired("xmac_1", "nd", "in", "xa"), wired("xml_1", "nd", "nd", "vdd")]
+    assert run.device_kinds(devices) == {"xma_1": "lower half", "xmac_1": "", "xml_1": "diode"}
+
+
 def test_headroom_without_a_vector_fails():
     values = device_values([("xma_1", 0.3, 0.1)])
     values.pop(f"@{device('xma_1').internal}[vdsat]".lower())

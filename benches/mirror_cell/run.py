@@ -296,6 +296,36 @@ def saturated_headroom(devices, values):
     return least_headroom(rest, values)[1]
 
 
+def device_kinds(devices):
+    lower = self_cascode_lower_halves(devices)
+    return {d.instance: "lower half" if d.instance in lower else "diode" if d.drain == d.gate else ""
+            for d in devices}
+
+
+def device_extremes(results, cell):
+    """For each transistor of the cell, its smallest |Vds| and smallest |Vds| - |Vdsat| over the
+    points of a run, each with the point where it lies."""
+    extremes = {}
+    kinds = {}
+    for point, (figures, _) in ordered(results):
+        if point.cell != cell or point.current is None or not isinstance(figures, dict):
+            continue
+        operating = figures.get("op")
+        if not isinstance(operating, dict):
+            continue
+        kinds.update(operating["kinds"])
+        where = point.label.removeprefix(f"{cell} cell, ")
+        for name, (vds, margin) in operating["devices"].items():
+            least = extremes.setdefault(name, [(vds, where), (margin, where)])
+            if vds < least[0][0]:
+                least[0] = (vds, where)
+            if margin < least[1][0]:
+                least[1] = (margin, where)
+    if not extremes:
+        raise BenchError(f"no operating point of the {cell} cell ran, so no device has a headroom")
+    return extremes, kinds
+
+
 def check_state(point, offset, gate, where="at the operating point"):
     """Refuse a false operating point: the input node far from vref or the gate outside the supply."""
     if not math.isfinite(offset) or abs(offset) > FALSE_INPUT_OFFSET:
@@ -325,11 +355,14 @@ def op_figures(setup, point, folder, devices):
     check_state(point, nodes["offset"], nodes["gate"])
     values = core.read_scalars(folder / f"{point.tag}_devices.txt")
     (vds, vds_device), (margin, margin_device) = least_headroom(devices, values)
+    each = {d.instance: least_headroom([d], values) for d in devices}
     saturated, saturated_device = saturated_headroom(devices, values)
     return dict(nodes, own=own_current(setup.kind.copies_from_supply, nodes["supply"], nodes["input"],
                                        nodes["output"]),
                 least_vds=vds, least_vds_device=vds_device, least_margin=margin, least_margin_device=margin_device,
-                saturated_margin=saturated, saturated_margin_device=saturated_device)
+                saturated_margin=saturated, saturated_margin_device=saturated_device,
+                devices={name: [figure[0][0], figure[1][0]] for name, figure in each.items()},
+                kinds=device_kinds(devices))
 
 
 def loop_figures(setup, point, folder, operating):
@@ -604,6 +637,17 @@ def copy_table(results, cell):
                        "at (nA)", f"at {SWEEP_START * 1e9:g} nA (%)", "largest \\|in - ref\\| (mV)"], rows)
 
 
+def device_table(results, cell):
+    try:
+        extremes, kinds = device_extremes(results, cell)
+    except BenchError as error:
+        return f"{error}."
+    rows = [[name, kinds.get(name, ""), millivolts(vds), vds_where, millivolts(margin), margin_where]
+            for name, ((vds, vds_where), (margin, margin_where)) in extremes.items()]
+    return core.table(["device", "kind", "smallest \\|Vds\\| (mV)", "at", "smallest \\|Vds\\| - \\|Vdsat\\| (mV)",
+                       "at"], rows)
+
+
 def millivolts(value):
     return f"{value * 1e3:.0f}"
 
@@ -633,6 +677,8 @@ def report(results, cells, currents):
         parts += [f"### {CELLS[cell].subcircuit}: copy error \\|Iout/Iin - 1\\| over a sweep from "
                   f"{SWEEP_START * 1e9:g} nA to {SWEEP_START * 10 ** SWEEP_DECADES * 1e6:g} uA, output at vref", "",
                   copy_table(results, cell), ""]
+        parts += [f"### {CELLS[cell].subcircuit}: headroom of each transistor over every point run", "",
+                  device_table(results, cell), ""]
     return "\n".join(parts)
 
 
