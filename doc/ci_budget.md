@@ -15,4 +15,4 @@ CI must end within 60 minutes on a 2-core machine. We time one whole run of .ci/
 
 These times come from the run of the commit "Matched pair and ratioed mirror modules share one row builder". The venv step depends on PyPI's speed. The unit tests include one real ngspice comparison of the device characterisation, the extraction of the test cells by `signoff extract`, the ngspice runs that compare the ratio check and the mirror cell bench with hand calculations (about 15 s for the bench's file), and no run of a whole study bench. The layout build is a benchmark, not a timed test: `make` prints it, and it stays under 5 s (0.21 s for five cells on this machine).
 
-The only sign-off bench that simulates is the primitives' mirror bench, one operating point of the extracted test cell mirror at each corner, so the sign-off runs are short. Each bench on the extracted netlist will get its own line here when it lands. The device characterisation (`make devices`, about 2 minutes on six cores), the core study (`benches/core/run.py all`, about 6 minutes with four processes) and the mirror cell bench (`benches/mirror_cell/run.py`, about 11 minutes with two processes) run outside CI.
+The only sign-off bench that simulates is the primitives' mirror bench, one operating point of the extracted test cell mirror at each corner, so the sign-off runs are short. Each bench on the extracted netlist will get its own line here when it lands. The device characterisation (`make devices`, about 2 minutes on six cores), the core study (`benches/core/run.py all`, about 6 minutes with four processes) and the mirror cell bench (`benches/mirror_cell/run.py`, about 12 minutes with two processes) run outside CI.

@@ -571,7 +571,7 @@ The bench (benches/mirror_cell/) puts one cell between an ideal input current an
 
 The targets are a phase margin of at least 45 degrees, a step overshoot of at most 20 %, the input node within 1 mV of vref, and a copy error of at most 0.5 % from 10 nA to 1 uA. The bench exits with a non-zero status when a point misses one or cannot run. Mismatch is not simulated, and the expander is an ideal current source without its drain capacitance. tests/test_mirror_cell_bench.py runs the same decks on a behavioural cell with two known poles, a 1.5 mV offset and a copy of 0.99, and compares the bench's phase margin, offset, copy error and step overshoot with a hand calculation.
 
-The tables below come from the run of the command above at commit f268403, which took 646 s with two processes.
+The tables below come from the run of the command above at commit ccb383a, which took 732 s with two processes.
 
 #### Input node from vref
 
@@ -751,47 +751,49 @@ NMOS cell (active_mirror_n):
 
 #### Headroom
 
-Smallest |Vds| - |Vdsat| of the transistors that must saturate (mV), with the device. Diodes and the lower halves of the self-cascodes are left out.
+The smallest |Vds| of each transistor and its smallest |Vds| - |Vdsat| over the 45 points of each cell (mV), with the point where each lies. Diodes saturate by their connection, and the lower halves of the self-cascodes work near triode by design. Of the transistors that must saturate, MBC of the PMOS cell has the least margin (72 mV at sf -20 C and 0.5 uA), and the tails keep at least 127 mV.
 
 PMOS cell (active_mirror_p):
 
-| corner | T (C) | 1 nA | 30 nA | 500 nA |
-|---|---|---|---|---|
-| tt | -20 | 153 (xmt_1) | 153 (xmt_1) | 152 (xmt_1) |
-| tt | 27 | 185 (xmt_1) | 185 (xmt_1) | 185 (xmt_1) |
-| tt | 85 | 225 (xmt_1) | 225 (xmt_1) | 225 (xmt_1) |
-| ss | -20 | 134 (xmt_1) | 134 (xmt_1) | 133 (xmt_1) |
-| ss | 27 | 167 (xmt_1) | 167 (xmt_1) | 166 (xmt_1) |
-| ss | 85 | 206 (xmt_1) | 206 (xmt_1) | 198 (xmbc_1) |
-| ff | -20 | 171 (xmt_1) | 171 (xmt_1) | 171 (xmt_1) |
-| ff | 27 | 204 (xmt_1) | 204 (xmt_1) | 204 (xmt_1) |
-| ff | 85 | 149 (xmm_1) | 176 (xmm_1) | 244 (xmt_1) |
-| sf | -20 | 171 (xmac_1) | 171 (xmac_1) | 72 (xmbc_1) |
-| sf | 27 | 205 (xmac_1) | 205 (xmac_1) | 85 (xmbc_1) |
-| sf | 85 | 243 (xmac_1) | 243 (xmac_1) | 101 (xmbc_1) |
-| fs | -20 | 127 (xmt_1) | 127 (xmt_1) | 127 (xmt_1) |
-| fs | 27 | 160 (xmt_1) | 160 (xmt_1) | 160 (xmt_1) |
-| fs | 85 | 77 (xmm_1) | 105 (xmm_1) | 199 (xmt_1) |
+| device | kind | smallest \|Vds\| (mV) | at | smallest \|Vds\| - \|Vdsat\| (mV) | at |
+|---|---|---|---|---|---|
+| xmi_1 |  | 600 | fs 85 C, 1 nA | 378 | fs 85 C, 500 nA |
+| xmo_1 |  | 600 | ff 85 C, 500 nA | 377 | fs 85 C, 500 nA |
+| xms_1 |  | 599 | fs 85 C, 500 nA | 551 | fs 85 C, 500 nA |
+| xms_2 |  | 599 | fs 85 C, 500 nA | 551 | fs 85 C, 500 nA |
+| xmr_1 |  | 600 | tt -20 C, 1 nA | 552 | ss 85 C, 1 nA |
+| xmr_2 |  | 600 | tt -20 C, 1 nA | 552 | ss 85 C, 1 nA |
+| xma_1 | lower half | 46 | ss -20 C, 500 nA | 11 | ss -20 C, 1 nA |
+| xmac_1 |  | 207 | sf -20 C, 1 nA | 171 | sf -20 C, 1 nA |
+| xmb_1 | lower half | 45 | ss -20 C, 500 nA | 10 | ss -20 C, 500 nA |
+| xmbc_1 |  | 108 | sf -20 C, 500 nA | 72 | sf -20 C, 500 nA |
+| xmt_1 |  | 164 | fs -20 C, 500 nA | 127 | fs -20 C, 500 nA |
+| xml_1 | diode | 227 | fs 85 C, 500 nA | 106 | fs 85 C, 500 nA |
+| xmm_1 |  | 198 | fs 85 C, 1 nA | 77 | fs 85 C, 1 nA |
 
 NMOS cell (active_mirror_n):
 
-| corner | T (C) | 1 nA | 30 nA | 500 nA |
-|---|---|---|---|---|
-| tt | -20 | 158 (xmt_1) | 158 (xmt_1) | 159 (xmt_1) |
-| tt | 27 | 191 (xmt_1) | 191 (xmt_1) | 191 (xmt_1) |
-| tt | 85 | 179 (xmnc_1) | 195 (xmnc_1) | 231 (xmt_1) |
-| ss | -20 | 139 (xmt_1) | 139 (xmt_1) | 139 (xmt_1) |
-| ss | 27 | 172 (xmt_1) | 172 (xmt_1) | 172 (xmt_1) |
-| ss | 85 | 194 (xmnc_1) | 210 (xmnc_1) | 211 (xmt_1) |
-| ff | -20 | 178 (xmt_1) | 178 (xmt_1) | 178 (xmt_1) |
-| ff | 27 | 210 (xmt_1) | 210 (xmt_1) | 210 (xmt_1) |
-| ff | 85 | 165 (xmnc_1) | 180 (xmnc_1) | 250 (xmt_1) |
-| sf | -20 | 182 (xmt_1) | 182 (xmt_1) | 183 (xmt_1) |
-| sf | 27 | 215 (xmt_1) | 215 (xmt_1) | 215 (xmt_1) |
-| sf | 85 | 151 (xmnc_1) | 167 (xmnc_1) | 252 (xmnc_1) |
-| fs | -20 | 135 (xmt_1) | 135 (xmt_1) | 135 (xmt_1) |
-| fs | 27 | 167 (xmt_1) | 167 (xmt_1) | 167 (xmt_1) |
-| fs | 85 | 206 (xmt_1) | 206 (xmt_1) | 207 (xmt_1) |
+| device | kind | smallest \|Vds\| (mV) | at | smallest \|Vds\| - \|Vdsat\| (mV) | at |
+|---|---|---|---|---|---|
+| xmi_1 |  | 600 | ss -20 C, 1 nA | 531 | ss 85 C, 500 nA |
+| xmi_2 |  | 600 | ss -20 C, 1 nA | 531 | ss 85 C, 500 nA |
+| xmo_1 |  | 600 | fs 85 C, 500 nA | 531 | ss 85 C, 500 nA |
+| xmo_2 |  | 600 | fs 85 C, 500 nA | 531 | ss 85 C, 500 nA |
+| xms_1 |  | 599 | sf 85 C, 500 nA | 541 | fs 85 C, 500 nA |
+| xms_2 |  | 599 | sf 85 C, 500 nA | 541 | fs 85 C, 500 nA |
+| xmr_1 |  | 600 | fs 85 C, 1 nA | 542 | fs 85 C, 1 nA |
+| xmr_2 |  | 600 | fs 85 C, 1 nA | 542 | fs 85 C, 1 nA |
+| xma_1 |  | 348 | sf -20 C, 500 nA | 313 | sf -20 C, 500 nA |
+| xmb_1 |  | 348 | sf -20 C, 1 nA | 314 | sf -20 C, 1 nA |
+| xmt_1 |  | 172 | fs -20 C, 1 nA | 135 | fs -20 C, 1 nA |
+| xmla_1 | diode | 106 | fs 85 C, 1 nA | 33 | fs 85 C, 1 nA |
+| xmlb_1 | diode | 105 | fs 85 C, 500 nA | 32 | fs 85 C, 500 nA |
+| xmp_1 |  | 676 | fs -20 C, 500 nA | 619 | fs -20 C, 500 nA |
+| xmq_1 |  | 741 | fs -20 C, 1 nA | 684 | fs -20 C, 1 nA |
+| xmd_1 | lower half | 59 | ff -20 C, 500 nA | 24 | ff -20 C, 500 nA |
+| xmdc_1 | diode | 201 | sf 85 C, 500 nA | 152 | sf 85 C, 500 nA |
+| xmn_1 | lower half | 59 | ff -20 C, 1 nA | 24 | ff -20 C, 1 nA |
+| xmnc_1 |  | 200 | sf 85 C, 1 nA | 151 | sf 85 C, 1 nA |
 
 #### Currents
 
@@ -802,13 +804,13 @@ NMOS cell (active_mirror_n):
 | active_mirror_p | 134.6 | 133.4 to 135.6 | 120 |
 | active_mirror_n | 139.7 | 133.5 (sf -20 C) to 161.0 (fs 85 C) | 120 |
 
-The own current is the cell's supply current less the currents that its mirror passes on (in the PMOS cell, MI's input and MO's output current). It moves by less than 0.2 nA between 1 nA and 0.5 uA of input. Each cell draws more than the sizing code's figure because MS and MR sit at a larger Vds than the bias diodes they copy.
+The own current is the cell's supply current less the currents that its mirror passes on (in the PMOS cell, MI's input and MO's output current). It moves by less than 0.2 nA between 1 nA and 0.5 uA of input. At tt 27 C each cell draws 11 to 12 nA more than the sizing code's figure. We put that down to MS and MR, which sit at about 0.6 V of Vds while the bias diodes they copy sit at their Vgs, but the currents were not read apart.
 
 logamp needs twelve cells, six of each kind. At tt 27 C they draw 1.65 uA of their own, of which 1.44 uA is standing current, and at fs 85 C 1.77 uA. The supply budget of the rastermatch architecture (section Budgets, supply current at full scale) carries about 2.8 uA for the twelve cells at fs 85 C, of which 0.9 uA standing current. The standing current here is larger, two Iq_ref units each way, so that MI's transconductance stays well above the amplifier's at 1 nA, and the amplifiers draw less, because the tail is Iq_ref/8. A single unit was not run with the final amplifier. With the budget's other lines (2.64 uA for the core with the current-buffer ORAs, 0.27 uA for the regulators, 0.19 uA for the replica, 0.3 uA for the Vgain buffers and 0.6 uA for the reference) the block comes to about 5.8 uA at fs 85 C against the expected 7 uA and the 10 uA limit. The currents that the PMOS cells' mirrors pass on from vdd are the NMOS expanders' own, which the core's line already counts.
 
 ### Attempts
 
-We reached the sizes above in four steps, and each earlier version was run on an edited copy of a cell that stays in benches/mirror_cell/. Each copy was run at six corner-temperatures (tt 27, ss -20, sf -20, fs -20, fs 85 and ff 85 C), where the full runs had shown the extremes, for example `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py --cells p --points tt:27 ss:-20 sf:-20 fs:-20 fs:85 ff:85 --cell-netlist p=benches/mirror_cell/active_mirror_p_first.spice --build build/mirror_cell_study/p_first`.
+We reached the sizes above step by step, and each earlier version was run on an edited copy of a cell that stays in benches/mirror_cell/. Each copy was run at six corner-temperatures (tt 27, ss -20, sf -20, fs -20, fs 85 and ff 85 C), where the full runs had shown the extremes, for example `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py --cells p --points tt:27 ss:-20 sf:-20 fs:-20 fs:85 ff:85 --cell-netlist p=benches/mirror_cell/active_mirror_p_first.spice --build build/mirror_cell_study/p_first`.
 
 | Copy | Differs from the design in | Input node from vref (mV) | Largest in the copy sweep (mV) | Smallest phase margin (deg) | Largest overshoot (%) |
 |---|---|---|---|---|---|
@@ -825,7 +827,7 @@ We reached the sizes above in four steps, and each earlier version was run on an
 - The first sizing of both cells had a tail of Iq_ref/2 and no self-cascodes. The PMOS cell's input node moved from +1.79 mV (fs 85 C, 1 nA) to -1.61 mV (fs 85 C, 0.5 uA), and both cells overshot by up to 28 to 32 % at 1 nA with 45 to 54 degrees of phase margin.
 - A four times larger CC on the NMOS cell's first sizing raised the phase margin to at least 74.2 degrees but left the overshoot at up to 18.8 %. This is the behaviour described under the sizes above, and it led to the tail of Iq_ref/8.
 - With the tail of Iq_ref/8 alone, the plain input pair left the PMOS cell's input node up to 1.87 mV from vref and the plain output mirror the NMOS cell's up to 1.47 mV, both at 0.5 uA. The self-cascodes brought both within 1 mV.
-- With the self-cascodes, the PMOS cell's mirror device of 1/3 and load of 0.42/12 left the input node -1.28 mV from vref at fs 85 C and 0.5 uA, because the load's Vsg at fs 85 C is only about 0.18 V. Its copy sweep also left the input node 20 mV from vref at sf -20 C and 1 uA, where the gate fell to 0.22 V and the input pair left saturation. The longer load (0.42/20) mends the first and the wider mirror device (2/3) the second.
+- With the self-cascodes, the PMOS cell's mirror device of 1/3 and load of 0.42/12 left the input node -1.28 mV from vref at fs 85 C and 0.5 uA, because the short load's Vsg is small at fs 85 C. Its copy sweep also left the input node 20 mV from vref at sf -20 C and 1 uA, because the gate falls so far that MBC, already only 9 mV above Vdsat at 0.5 uA, leaves saturation. The longer load (0.42/20) mends the first and the wider mirror device (2/3) the second.
 - Going back to the tail of Iq_ref/2 with the final PMOS cell lowers the phase margin to 34 degrees and raises the overshoot to 29.5 %, because the loop's unity-gain frequency rises against the mirror pole.
 
 ### Misses and open points of the cells
@@ -834,7 +836,7 @@ Both cells meet the four targets at all 15 corner-temperatures: the input node l
 
 - Mismatch is not simulated. With the kit's mismatch (about 0.28/sqrt(WL) of current for one pfet and 0.17/sqrt(WL) for one nfet, WL in um2, the rastermatch architecture, section Matching) the PMOS cell's MI and MO of 6 um2 each would copy with a sigma of about 16 %, and the NMOS cell's pair of 8 um2 each with about 9 %. The mirror devices are sized for matching with the core's devices in the matching study, on their own because they do not load the gate nodes.
 - The expander is an ideal current source here, without its drain capacitance and output conductance, and ref is an ideal source. The cells are not in the core yet.
-- The lower halves of the self-cascodes (MA and MB in the PMOS cell, MD and MN in the NMOS cell) run 10 to 50 mV above Vdsat, near triode by design.
+- The lower halves of the self-cascodes (MA and MB in the PMOS cell, MD and MN in the NMOS cell) come within 10 mV (PMOS cell) and 24 mV (NMOS cell) of Vdsat, near triode by design.
 - The cells have no layout yet.
 
 ## Choices and attempts
@@ -908,4 +910,4 @@ The mirror cell bench (benches/mirror_cell/run.py) runs at most 2 ngspice proces
 
 | Command | Runs | Time with 2 processes |
 |---|---|---|
-| `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py` | 300 | 646 s |
+| `PYTHONPATH=src .venv/bin/python benches/mirror_cell/run.py` | 300 | 732 s |
