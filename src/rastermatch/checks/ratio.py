@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import CheckError
+from .wrdata import read_columns
 
 # wrdata prints nine significant digits by default and a DC sweep lands a few parts in 1e9 off its
 # nominal points, so an input within a part in a million of a bound counts as reaching it
@@ -96,55 +97,11 @@ def worst_copy_error(input_currents, output_currents, ratio, low, high):
 
 # WRDATA RECORD
 def read_record(path, names):
-    """Columns `names` of a wrdata file written with wr_singlescale and wr_vecnames.
-
-    The first column is the plot's scale, which after an operating point is whichever vector
-    ngspice takes for it, so it is never looked up by name.
-    """
-    try:
-        with open(path, encoding="ascii") as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise CheckError(f"{path} holds no data")
-    number, header = numbered[0]
-    if any(is_number(field) for field in header):
-        raise CheckError(f"{path}:{number}: first line {' '.join(header)[:60]!r} is not a wr_vecnames header")
-    columns = {}
-    for name in names:
-        count = header[1:].count(name)
-        if count != 1:
-            found = "not" if count == 0 else f"{count} times"
-            raise CheckError(f"{path}: vector {name!r} is {found} in the header ({' '.join(header[1:])[:80]})")
-        columns[name] = header.index(name, 1)
-
-    rows = []
-    for number, fields in numbered[1:]:
-        if len(fields) != len(header):
-            raise CheckError(f"{path}:{number}: {len(fields)} columns where the header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unparsed line {' '.join(fields)[:60]!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise CheckError(f"{path}:{number}: value that is not finite in {' '.join(fields)[:60]!r}")
-        rows.append(row)
-    if not rows:
+    """Columns `names` of a wrdata file written with wr_singlescale and wr_vecnames."""
+    _, columns, row_lines = read_columns(path, names)
+    if not row_lines:
         raise CheckError(f"{path} holds a header and no data")
-
-    data = np.array(rows)
-    return {name: data[:, column] for name, column in columns.items()}
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    return columns
 
 
 # COMMAND

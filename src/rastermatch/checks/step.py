@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import CheckError
+from .wrdata import read_columns
 
 BEFORE_FRACTION = 0.2  # of the span before the step, for the default initial window
 AFTER_FRACTION = 0.1  # of the whole record, for the default final window
@@ -31,51 +32,15 @@ class StepResponse:
 # WRDATA RECORD
 def read_wrdata(path, names):
     """Columns `time` and `names` of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path, encoding="ascii") as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise CheckError(f"{path} holds no data")
-    header = numbered[0][1]
-    if header[0] != "time":
-        raise CheckError(f"{path}:{numbered[0][0]}: first line {' '.join(header)[:60]!r} is not a wr_vecnames "
-                         "header starting with time")
-    columns = {}
-    for name in names:
-        count = header[1:].count(name)
-        if count != 1:
-            found = "not" if count == 0 else f"{count} times"
-            raise CheckError(f"{path}: vector {name!r} is {found} in the header ({' '.join(header[1:])[:80]})")
-        columns[name] = header.index(name, 1)
-
-    rows = []
-    for number, fields in numbered[1:]:
-        if len(fields) != len(header):
-            raise CheckError(f"{path}:{number}: {len(fields)} columns where the header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unparsed line {' '.join(fields)[:60]!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise CheckError(f"{path}:{number}: value that is not finite in {' '.join(fields)[:60]!r}")
-        rows.append(row)
-    if len(rows) < MINIMUM_ROWS:
-        raise CheckError(f"{path} holds {len(rows)} rows, a step needs at least {MINIMUM_ROWS}")
-
-    data = np.array(rows)
-    time = data[:, 0]
+    time, columns, row_lines = read_columns(path, names, scale="time")
+    if len(time) < MINIMUM_ROWS:
+        raise CheckError(f"{path} holds {len(time)} rows, a step needs at least {MINIMUM_ROWS}")
     steps = np.diff(time)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
-        raise CheckError(f"{path}:{numbered[index + 1][0]}: time does not rise "
+        raise CheckError(f"{path}:{row_lines[index]}: time does not rise "
                          f"({time[index - 1]:.8e} then {time[index]:.8e})")
-    record = {"time": time}
-    record.update({name: data[:, column] for name, column in columns.items()})
-    return record
+    return {"time": time, **columns}
 
 
 # WINDOWS
