@@ -65,7 +65,7 @@ Findings
      - A gain difference d between the half-wave paths gives HD2 near 0.21 d. Holding 0.3 % at the worst of 30 runs takes about 5,200 um2 per compressor N and P pair. With 2,000 um2 of core devices the worst run is near 1 %.
      - The mismatch share is computed from the kit's coefficients and the drawn areas, and PMOS core devices get area first. THD binds at the corners. The Monte Carlo THD is a stretch row with its worst run reported.
      - Monte Carlo in CI (thd_mc, cmrr_mc) and make mc.
-     - No. There is no Monte Carlo and no mc target. The stretch rows ``logamp:stretch:thd_mc`` and ``logamp:stretch:cmrr_mc`` are comments.
+     - No. There is no Monte Carlo bench and no mc target. The stretch rows ``logamp:stretch:thd_mc`` and ``logamp:stretch:cmrr_mc`` are comments. The core as now sized misses both stretch rows under the kit's mismatch.
    * - R9. Start-up bench blind to a missing start-up
      - medium
      - A PTAT loop with no start-up circuit reaches its live state from .op and from a 100 us ramp, yet stays at zero current for 2 ms at ss -20 C when started there.

@@ -1,6 +1,6 @@
 # logamp core on the schematic with regulated rails
 
-At code 0 (the 0 dB setting) the core of logamp consists of the compressor, both expanders, the replica, the vref divider, the two rail regulators and the two ORAs, all built here from real transistors under scheme A. The expander drain regulators and the bias reference are ideal bench elements. Every figure below comes from the benches in benches/core/, run on the schematic at tt, ss, ff, sf and fs, each at -20, 27 and 85 C.
+At code 0 (the 0 dB setting) the core of logamp consists of the compressor, both expanders, the replica, the vref divider, the two rail regulators and the two ORAs, all built here from real transistors under scheme A. The expander drain regulators and the bias reference are ideal bench elements. Every figure below comes from the benches in benches/core/, run on the schematic at tt, ss, ff, sf and fs with the kit's typical resistors and capacitors at every corner, each at -20, 27 and 85 C. The sign-off's ss and ff corners take the resistors and capacitors high and low, so they are not the study's ss and ff.
 
 The study ran in two stages. The sections from "Operating point" to "Drain-voltage share" were run before the ORA existed, with the bench's ideal ORA, at commit a6c95cd (the commands as printed there). The same runs now take `--ora benches/core/ideal_ora.spice`. The section "The ORA" gives the runs with both ORAs of transistors, at commit 0c62e81 with the commands printed there, which are the driver's defaults.
 
@@ -73,7 +73,7 @@ The bench elements are in benches/core/bench.spice. Apart from the ORAs, they st
 |---|---|---|
 | xorap, xoran | the ORAs | the subcircuit ora of netlist/ora.spice (section The ORA), biased from the core's node iqref. With `--ora benches/core/ideal_ora.spice` they are the ideal ORA of the first stage of the study: two proportional-integral stages in cascade (1 uS into 500 kohm and 1 pF, 1 Gohm leak), so the gain at 1 kHz is about 2.5e4, with the output clipped to 0 V and vdd and diodes against integrator windup |
 | vdispn, vdispp | the code-0 switches and the Vgain buffers | sources from vsn to vgn and from vgp to vsp, zero at code 0 and Ut ln 10 / kappa_s at the top code |
-| ginp, ginn | input currents | 1 uA/V from one drive voltage, in antiphase |
+| ginp, ginn | input currents | 1 uA/V from one drive voltage, in antiphase, as ideal current sources without capacitance (section Distortion with the ORA) |
 | ehold with vn3 to vp6 | the active mirror inputs | a copy of vref, with a series source per expander drain that sets an offset (zero unless stated) and reads the drain current |
 | biqref, biqrefp | Iq_ref from the reference | 30 nA, scaled with vdd below 1.2 V |
 | vprobeip, iprobeip, vprobein, iprobein | loop-break probes | zero sources between each input node and its ORA (in the first stage of the study, between each ORA and its gate node) |
@@ -471,7 +471,7 @@ The input node sits at most 0.68 mV from vref at zero input (fs 85 C), within th
 | fs | 27 | 1.06e-01 | 1.0000 | 1.99 | 2.63 | 1.059 | 577.8 | -4.24 | 17.26 | 3.35 | 7.74 | 70.8 |
 | fs | 85 | 1.48e-01 | 0.9997 | 2.15 | 2.79 | 1.195 | 434.1 | -5.94 | 24.17 | 5.17 | 10.51 | 98.6 |
 
-THD rises from 2.3e-4 % with the ideal ORA to 0.08 % at -20 C, 0.11 to 0.12 % at 27 C and 0.15 to 0.19 % at 85 C. The study's 0.1 % target is missed at every corner at 27 C (0.106 to 0.119 %) and at fs 85 C (0.148 %), while ss -20 C gives 0.084 %. The specification's limit is 1 %. Iq and the rails are those of the ideal-ORA runs to the printed digits, and the gain stays at 1.0000 +/- 0.0003. The mean supply current rises by about 0.36 uA, the two ORAs.
+THD rises from 2.3e-4 % with the ideal ORA to 0.08 % at -20 C, 0.11 to 0.12 % at 27 C and 0.15 to 0.19 % at 85 C. The study's 0.1 % target is missed at every corner at 27 C (0.106 to 0.119 %) and at fs 85 C (0.148 %), while ss -20 C gives 0.084 %. These figures are with typical resistors and capacitors. At ss with them high the target is missed by more. The specification's limit is 1 %. Iq and the rails are those of the ideal-ORA runs to the printed digits, and the gain stays at 1.0000 +/- 0.0003. The mean supply current rises by about 0.36 uA, the two ORAs.
 
 The ORA's finite gain at 1 kHz lets the input node move with the signal. Its sizes put that gain at gm(MA)/(2 pi f CC), about 8 at tt 27 C. The last column is the largest distance of either input node from vref over the measured periods. It is 54 to 56 mV at -20 C, 71 to 75 mV at 27 C and 99 to 114 mV at 85 C, and THD follows it. The swing reaches the output in two ways: as the current CI dv/dt that the input node's capacitors take from the input, and as a drain-voltage difference between the compressor and the expanders, whose drains the bench holds at vref. Four trials at tt 27 C with `--ora` on edited copies of netlist/ora.spice point to the first.
 
@@ -483,6 +483,8 @@ The ORA's finite gain at 1 kHz lets the input node move with the signal. Its siz
 | CC halved, RZ doubled, CI doubled | 0.106 | swing halved (the step's excursion fell from 8.2 to 4.1 mV), CI dv/dt about as before |
 
 Halving the swing at a fixed CI halves THD, and halving it while doubling CI leaves THD where it was, so the error current into the input node's capacitance sets THD. That current is the type-2 loop's error, about the input over T at each harmonic, which falls with the product of the crossover and the PI zero frequencies. Raising either costs margin: with CC at 2 pF the margin at zero input fell to 38 to 51 degrees and the step overshoot rose to 34 to 40 % (tt 27, ss 85 and sf 85 C). THD and margin therefore trade against each other in this ORA, and an ORA with a second integrator below the crossover, or a faster loop at the peaks, is the way to both.
+
+The input sources of these runs are ideal current sources without capacitance. A source's capacitance on iip or iin adds to CI and raises THD, so the THD figures hold only for a source whose capacitance is named with them.
 
 ### Supply ramp with the ORA
 
@@ -878,7 +880,7 @@ With the ideal ORA no target was missed. With the ORAs of transistors these targ
 
 - Phase margin of at least 45 degrees: met at zero input at every corner-temperature (54 to 70 degrees), missed at +1 uA (34 to 47), at -1 uA (36 to 54) and at the top code (22 to 38).
 - Step overshoot of at most 20 %: 16 to 28 %, missed at 8 of 15 corner-temperatures.
-- THD of at most 0.1 %: 0.106 to 0.119 % at every corner at 27 C and 0.148 % at fs 85 C.
+- THD of at most 0.1 %: 0.106 to 0.119 % at every corner at 27 C and 0.148 % at fs 85 C, with typical resistors and capacitors. At ss with them high the target is missed by more.
 - Area: the ORA's capacitors take about 3400 um2 of MiM each.
 
 These targets are met with the ORAs: Iq/Iq_ref within 0.975 to 1.195 at all 15 corner-temperatures and after every ramp, the input node within 0.68 mV of vref at zero input, both ORAs at 364 nA at tt 27 C, and the regulators at 66 degrees or more. The following points remain open.
